@@ -1,0 +1,39 @@
+* TIMING
+* The clock is stopped through reset and starts 100 ns after RST_N rises; INT_RST then falls on
+* the twelfth rising edge, at tint, where every bench's stimulus begins.
+.param fs=1.024e6
+.param tclk={1/fs}
+.param trise=200n
+.param trel=1u
+.param tclk0={trel+100n}
+.param tint={tclk0+11*tclk}
+
+* SUPPLY, COMMON MODES AND BIAS
+* Everything ramps up together from zero, and each deck brings its own step reference. The supply
+* is driven stiff at the pins, because a series resistance there let ngspice stall on clock edges.
+* The common modes come through 100 Ohm with 10 pF of decoupling, as a buffer would give them.
+VSUP vdd 0 pwl(0 0 {trise} {vdd})
+VSS vss 0 0
+VCM vcm_src 0 pwl(0 0 {trise} {vdd/2})
+RCM vcm_src vcm 100
+CCM vcm 0 10p
+VCI vcmi_src 0 pwl(0 0 {trise} 0.30)
+RCI vcmi_src vcmi 100
+CCI vcmi 0 10p
+IBO vdd ibias_ota pwl(0 0 {trise} 5u)
+RBO vdd ibias_ota 100Meg
+IBC vdd ibias_cmp pwl(0 0 {trise} 5u)
+RBC vdd ibias_cmp 100Meg
+
+* CLOCK AND RESET
+VCK clk_src 0 pulse(0 {vdd} {tclk0} 2n 2n {tclk/2-2n} {tclk})
+RCK clk_src clk 1k
+VRS rstn_src 0 pwl(0 0 {trel} 0 {trel+2n} {vdd})
+RRS rstn_src rst_n 1k
+
+* CODER AND ITS OUTPUT LOAD
+XDUT vdd vss clk rst_n inp inn vrefp vrefn vcm vcmi ibias_ota ibias_cmp test_en test_bit bit dm_coder
+XBL bit_b bit vdd vss sg13g2_inv_1
+XBW bit vss cparasitic c=30f
+
+.option method=gear reltol=3e-4

@@ -1,0 +1,36 @@
+Idle bench: whole coder from power-up with the input at VCM
+.include $ROOT/spice/dm_coder.spice
+.include $ROOT/benches/coder_rig.inc
+.include $ROOT/benches/coder_refs.inc
+
+* STIMULUS
+VIP inp_src 0 pwl(0 0 {trise} {vdd/2})
+RIP inp_src inp 1k
+VIN inn_src 0 pwl(0 0 {trise} {vdd/2})
+RIN inn_src inn 1k
+VTE test_en_src 0 0
+RTE test_en_src test_en 1k
+VTB test_bit_src 0 0
+RTB test_bit_src test_bit 1k
+
+.save v(clk_src) v(rstn_src) v(xdut.outp) v(xdut.outn) v(xdut.xint.vgp) v(xdut.xint.vgn)
++ v(inp_src) v(inn_src) v(bit) v(vcm) v(vcmi)
+.tran 10n {tclk0+300*tclk} 0 20n
+
+.control
+run
+let clk = v(clk_src)
+let rst_n = v(rstn_src)
+let y = v(xdut.outp) - v(xdut.outn)
+let x = v(inp_src) - v(inn_src)
+let bit = v(bit)
+let out_cm = (v(xdut.outp) + v(xdut.outn)) / 2
+let vg_cm = (v(xdut.xint.vgp) + v(xdut.xint.vgn)) / 2
+let vcm = v(vcm)
+let vcmi = v(vcmi)
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata idle.dat clk rst_n y x bit out_cm vg_cm vcm vcmi
+.endc
+.end

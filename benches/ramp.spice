@@ -1,0 +1,32 @@
+Ramp bench: whole coder tracking a 1 V/ms differential ramp
+.include $ROOT/spice/dm_coder.spice
+.include $ROOT/benches/coder_rig.inc
+.include $ROOT/benches/coder_refs.inc
+
+* STIMULUS
+* the ramp starts from zero where INT_RST falls and climbs 1 V/ms differential, 0.5 V/ms a side
+.param tend={tint+205*tclk}
+VIP inp_src 0 pwl(0 0 {trise} {vdd/2} {tint} {vdd/2} {tend} {vdd/2+0.5e3*(tend-tint)})
+RIP inp_src inp 1k
+VIN inn_src 0 pwl(0 0 {trise} {vdd/2} {tint} {vdd/2} {tend} {vdd/2-0.5e3*(tend-tint)})
+RIN inn_src inn 1k
+VTE test_en_src 0 0
+RTE test_en_src test_en 1k
+VTB test_bit_src 0 0
+RTB test_bit_src test_bit 1k
+
+.save v(clk_src) v(xdut.outp) v(xdut.outn) v(xdut.int_rst) v(inp_src) v(inn_src)
+.tran 10n {tint+201*tclk} 0 20n
+
+.control
+run
+let clk = v(clk_src)
+let y = v(xdut.outp) - v(xdut.outn)
+let x = v(inp_src) - v(inn_src)
+let int_rst = v(xdut.int_rst)
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata ramp.dat clk y x int_rst
+.endc
+.end

@@ -1,0 +1,32 @@
+Step bench: integrator walked open loop by TEST_BIT through the real logic and switches
+.include $ROOT/spice/dm_coder.spice
+.include $ROOT/benches/coder_rig.inc
+.include $ROOT/benches/coder_refs.inc
+
+* STIMULUS
+* TEST_BIT alternates from the first clock after INT_RST falls and changes a quarter period into
+* PH1, so every PH2 sees a settled bit.
+VIP inp_src 0 pwl(0 0 {trise} {vdd/2})
+RIP inp_src inp 1k
+VIN inn_src 0 pwl(0 0 {trise} {vdd/2})
+RIN inn_src inn 1k
+VTE test_en_src 0 pwl(0 0 {trise} {vdd})
+RTE test_en_src test_en 1k
+VTB test_bit_src 0 pulse(0 {vdd} {tint+1.25*tclk} 2n 2n {tclk-2n} {2*tclk})
+RTB test_bit_src test_bit 1k
+
+.save v(clk_src) v(xdut.outp) v(xdut.outn) v(xdut.sel_m2) v(xdut.int_rst)
+.tran 10n {tint+16.75*tclk} 0 20n
+
+.control
+run
+let clk = v(clk_src)
+let y = v(xdut.outp) - v(xdut.outn)
+let sel = v(xdut.sel_m2)
+let int_rst = v(xdut.int_rst)
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata step.dat clk y sel int_rst
+.endc
+.end

@@ -1,0 +1,88 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements
+and the plan. They worked cases through it by hand and with small loop models, and ran no circuit
+simulation. A second review of the plan added cases S1 to S3. Every finding below changed the plan, and the
+last column says which test or run covers it today and which part is still to come.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - OTA offset at the virtual ground adds charge of one sign to every transfer, about 0.6% of
+       θ per mV. With small devices σ_Vos is near 1 mV and the worst of 30 samples lands near
+       0.6% or 3.4%.
+     - blocks theta_mismatch
+     - The -2 parcel's top- and bottom-plate switches are gated by SEL_M2, and the OTA's input
+       pair, sinks and loads are 100 um2 or more each, for σ_Vos ≤ 0.4 mV.
+     - theta_mismatch (30 samples of the step bench at tt); step and theta at every corner.
+   * - D2
+     - A differential short at reset leaves the virtual grounds at VCM, 180 mV beyond the PMOS
+       pair's headroom at ss_cold, and they recover at about 1% a clock.
+     - blocks startup
+     - INT_RST ties both virtual grounds to VCMI and shorts OUTP to OUTN. The VCMI switches
+       open first, because the short is released through a delay cell.
+     - startup row of the idle bench, whose figure includes the virtual-ground common mode.
+   * - D3
+     - Comparator noise was under-budgeted six times. At 150 uV rms about 4 of every 49 idle
+       decisions flip.
+     - costs margin
+     - The comparator is held to 80 uV rms with about 2 pF sampling capacitors a side.
+     - The comparator's own .noise estimate now. The idle_noise row waits for the model.
+   * - D4
+     - Idle tones and 1/f noise were under-counted in the noise budget.
+     - costs margin
+     - Tones carried at 1.0e-9 V2 for any θ from 1 to 3%, one switching scheme in every line.
+     - Waits for the model and its idle-spectrum tests.
+   * - D5
+     - Counting ones over 240 clocks resolves θ only in steps of 0.83%.
+     - false figure
+     - θ is taken as (n - 1)/(last - first) over the double ones at BIT, over 300 clocks.
+     - The idle bench and the known-answer tests of its measurement (tests/test_measure.py).
+   * - D6
+     - Phase margin benched in PH2 alone misses PH1, where the load falls and β rises.
+     - costs margin
+     - The ota bench runs both phase configurations and prints the smaller margin.
+     - ota_pm and ota_cm_pm at every corner.
+   * - D7
+     - Output headroom is worst hot. At 85 C and 1.14 V the output stacks needed more than the
+       0.345 V available.
+     - blocks step_linearity at a crossing
+     - Output stacks are sized for 2 Vdsat ≤ 0.30 V at 85 C and 1.14 V.
+     - step_linearity and dc_gain at every corner now. The crossings run (ss and ff at 85 C and
+       1.14 V) is still to come and is listed as open.
+   * - D8
+     - Inputs beyond the swing wind up the virtual grounds, so y stays clipped for 86 clocks.
+     - costs margin
+     - The input range is stated as ±0.45 V differential at every frequency.
+     - The overload run outside CI is still to come and is listed as open.
+   * - S1
+     - One IBIAS pin fed the OTA and the comparator, so each got half of the bench current in
+       the coder and all of it on its block bench.
+     - block figures at the wrong bias
+     - dm_coder has IBIAS_OTA and IBIAS_CMP, each taking 5 uA from the bench. Every block and
+       whole-circuit bench uses these values, and the step and linearity benches run the whole
+       coder with TEST_EN high, so the OTA sees its coder bias and its real comparator load.
+     - Every bench's shared rig (benches/coder_rig.inc).
+   * - S2
+     - Four clocks of reset after release cannot set the common modes when the clock starts only
+       at release. Each output must move 60 pF by up to 0.6 V, about 3.6 us at 10 uA a side.
+     - blocks startup
+     - INT_RST is held for 12 clocks after RST_N rises. Every whole-circuit bench keeps the
+       clock stopped through reset and starts it 100 ns after release.
+     - startup row of the idle bench at every corner.
+   * - S3
+     - Step size and step linearity are bound to the extracted netlist, but only one row was
+       planned on the extracted core, so an extracted linearity miss would pass unseen.
+     - missed row
+     - The configuration of the drawn core must run the step, step_linearity and the model's step
+       comparison on the extracted integrator at every corner, and fail where the extraction is
+       absent.
+     - Waits for the drawn core. It is an open item in the pending list.

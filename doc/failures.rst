@@ -1,0 +1,66 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix that went in.
+
+OTA
+---
+
+- A plain folded cascode reached only about 57 dB. The lv NMOS has an intrinsic gain near 30 and
+  an Early voltage of 2 to 4 V at 0.2 V, even at L = 20 um. The NMOS cascodes are now
+  gain-boosted.
+- The NMOS bias mirrors ran 20% high (6.0 uA for 5 uA) from drain-voltage mismatch. The IBIAS
+  diode is now stacked on a cascode replica and the mirrors are cascoded.
+- The PMOS cascode bias diode was too narrow, so the loads had 0.44 V of Vsd and the cascodes sat
+  at the edge of saturation. It was widened from 1/6 to 4/6 um.
+- The booster input device sat at the triode edge (Vsd 0.11 V). Tying its bulk to VDD gives it
+  about 0.2 V.
+- σ_Vos was 0.394 mV with a 100/2 um input pair, because the sinks' gm was 1.3 times the input
+  gm. A 200/1 um pair (gm/Id about 22) brings it to 0.312 mV over 30 samples.
+- Phase margin was 56 to 64 degrees with only the integrator load. Two antiparallel 0.8 pF MIM
+  capacitors across the outputs raise it to 76 to 81 degrees.
+- The first bench read power before its common-mode search and showed 35 uW at ss_cold with the
+  sinks starved. It now reads power after the search.
+- About 0.1 nA of gate leakage from the large sinks is the main DC current on the CMFB node, so the
+  bench's DC path to that node must stay at or below about 100 MOhm.
+
+Comparator
+----------
+
+- The first preamplifier (20/1 um pair, 0.5 pF load) had 51 uV of noise. A larger pair, long NMOS
+  loads, more positive feedback and a larger load capacitor bring it to 25 uV at tt.
+- The preamplifier is slower than a clock, so it carried the previous decision into the next one.
+  Its outputs are now shorted in PH2.
+- A 90 um2 input pair took 32% of the subtractor's charge (top-plate share 0.68) and pushed kT/C to
+  78 uV. A 32 um2 pair keeps the share near 0.84.
+- With 2.0 pF a side the total noise estimate was 85 uV at ff_hot. The sampling capacitors are now
+  2.4 pF a side with a 1.6 pF load across the preamplifier.
+- A .noise run with PH2E low left the floating top plates near 0.8 V at the operating point. The
+  noise deck holds them with PH2E high and removes the reset switches' noise in quadrature.
+- Summing .noise to 10 GHz picked up the model's induced gate noise, which keeps rising with
+  frequency. The sum now stops at 100 MHz, about 500 times the preamplifier's pole.
+- The 150 fF integration capacitors that lower the StrongARM's noise slowed the ss_cold decision
+  from 1.3 to 4.6 ns, still within the 12 ns budget.
+
+Clock generator and logic
+-------------------------
+
+- A plain RC delay sensed at vdd/2 follows rppd ±10% times cmim ±10%, +21% at ss_cold and -19% at
+  ff_hot, which is too wide for a 15 to 25 ns gap. The delay stage now senses its RC node near the
+  NMOS threshold, which moves against the RC corners, and the gap element spreads +1% and +2%
+  from typical.
+- With a weak sense pull-up (PMOS 0.3/1 um) the 4 ns early-phase element ran 18% slow at ss_cold,
+  because the sense edge itself slowed. The stage was scaled up to a 1.8/1 um PMOS and a 12 um
+  NMOS, now +7%.
+- Scaling the sense NMOS further, to 24 um, overcompensated. Its gate capacitance joins the timing
+  capacitor and ff_hot came out 6% slow.
+- In the dm_logic testbench the second reset started before the last BIT sample and gave one bit
+  error. It is now released 500 ns after that clock edge.
+- A failed meas keeps its old value, which could hide an error or count an edge twice. Each
+  measured vector is now set to a failing value before its meas runs.
+
+Benches
+-------
+
+- `.tran 1n` limits ngspice's largest step to 1 ns, so the whole coder took about 2,800 points a
+  clock. The transient decks now give the largest step explicitly.

@@ -1,0 +1,37 @@
+.subckt dm_coder VDD VSS CLK RST_N INP INN VREFP VREFN VCM VCMI IBIAS_OTA IBIAS_CMP TEST_EN TEST_BIT
++ BIT
+
+XCLK VDD VSS CLK PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB PHC clockgen
+XLOG VDD VSS CLK RST_N CMP PH2 TEST_EN TEST_BIT BIT SEL_M2 INT_RST dm_logic
+XINT VDD VSS OUTP OUTN VREFP VREFN VCM VCMI IBIAS_OTA PH1 PH1B PH1E PH2 PH2B PH2E SEL_M2 INT_RST
++ integrator
+XCMP VDD VSS INP INN OUTP OUTN VCMI IBIAS_CMP PH1 PH1B PH2 PH2B PH2E PHC CMP comparator
+
+* WIRING
+* phase lines run from the generator across the core to the comparator
+XWP1 PH1 VSS cparasitic c=40f
+XWP1B PH1B VSS cparasitic c=40f
+XWP2 PH2 VSS cparasitic c=40f
+XWP2B PH2B VSS cparasitic c=40f
+XWP1E PH1E VSS cparasitic c=30f
+XWP2E PH2E VSS cparasitic c=30f
+XWPC PHC VSS cparasitic c=20f
+XWCM CMP VSS cparasitic c=20f
+XWSL SEL_M2 VSS cparasitic c=30f
+XWRS INT_RST VSS cparasitic c=30f
+
+* pins to their pads
+XWCK CLK VSS cparasitic c=20f
+XWRN RST_N VSS cparasitic c=20f
+XWTE TEST_EN VSS cparasitic c=20f
+XWTB TEST_BIT VSS cparasitic c=20f
+XWIP INP VSS cparasitic c=20f
+XWIN INN VSS cparasitic c=20f
+XWBT BIT VSS cparasitic c=20f
+XWRP VREFP VSS cparasitic c=20f
+XWRF VREFN VSS cparasitic c=20f
+XWVC VCM VSS cparasitic c=20f
+XWVI VCMI VSS cparasitic c=20f
+XWBO IBIAS_OTA VSS cparasitic c=20f
+XWBC IBIAS_CMP VSS cparasitic c=20f
+.ends dm_coder

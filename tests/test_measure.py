@@ -1,0 +1,327 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+VDD = 1.2
+PERIOD = 1 / 1.024e6
+
+
+# HELPERS
+
+def idle_bits(theta, clocks, offset=0.0):
+    """Bit stream of an ideal single-integration loop at zero input."""
+    sigma = 1.0
+    y, bits = offset, []
+    for _ in range(clocks):
+        bit = 1 if y > 0 else 0
+        bits.append(bit)
+        y += -sigma * (1 - theta) if bit else sigma * (1 + theta)
+    return np.array(bits)
+
+
+def walk(bits, up, down, start=0.0):
+    y = [start]
+    for bit in bits:
+        y.append(y[-1] + (-down if bit else up))
+    return np.array(y)
+
+
+def write_table(path, columns):
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" " + "  ".join(names) + "\n")
+        for row in zip(*(columns[name] for name in names)):
+            handle.write(" " + "  ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def step_waveforms(bits, up, down, reset_clocks=3, points=40):
+    """A step-bench record: CLK falls at the middle of each period, y moves in PH2, sel holds."""
+    clocks = reset_clocks + len(bits) + 1
+    time = np.linspace(0, clocks * PERIOD, clocks * points + 1)
+    phase = (time / PERIOD) % 1.0
+    clk = np.where(phase < 0.5, VDD, 0.0)
+    levels = np.concatenate([np.zeros(reset_clocks), walk(bits, up, down)])
+    levels = np.concatenate([levels, np.full(clocks - len(levels) + 1, levels[-1])])
+    index = np.floor(time / PERIOD - 0.75).astype(int) + 1
+    y = levels[np.clip(index, 0, len(levels) - 1)]
+    sel_bits = np.concatenate([np.zeros(reset_clocks), bits, np.zeros(3)])
+    sel = VDD * sel_bits[np.clip(np.floor(time / PERIOD - 0.5).astype(int), 0, len(sel_bits) - 1)]
+    int_rst = np.where(time < (reset_clocks - 0.25) * PERIOD, VDD, 0.0)
+    return {"time": time, "clk": clk, "y": y, "sel": sel, "int_rst": int_rst}
+
+
+def record(levels, sel_bits, reset_clocks=3, points=40, extra=None):
+    """Bench record with CLK falling mid-period, y moving mid-PH2 and step-wise columns.
+
+    levels[k] is y at sample k after reset, sel_bits[k] the bit of step k, and each extra
+    column gives one value a step, applied from a quarter period into PH1.
+    """
+    clocks = reset_clocks + len(levels)
+    time = np.linspace(0, clocks * PERIOD, clocks * points + 1)
+    cycle = time / PERIOD
+    clk = np.where(cycle % 1.0 < 0.5, VDD, 0.0)
+    y_all = np.concatenate([np.zeros(reset_clocks), levels])
+    y = y_all[np.clip(np.floor(cycle - 0.75).astype(int) + 1, 0, len(y_all) - 1)]
+    bits_all = np.concatenate([np.zeros(reset_clocks), sel_bits, [0]])
+    sel = VDD * bits_all[np.clip(np.floor(cycle - 0.5).astype(int), 0, len(bits_all) - 1)]
+    int_rst = np.where(time < (reset_clocks - 0.25) * PERIOD, VDD, 0.0)
+    table = {"time": time, "clk": clk, "y": y, "sel": sel, "int_rst": int_rst}
+    for name, (before, values) in (extra or {}).items():
+        column = np.concatenate([np.full(reset_clocks, before), values, [values[-1]]])
+        table[name] = column[np.clip(np.floor(cycle - 0.25).astype(int), 0, len(column) - 1)]
+    return table
+
+
+# STEP AND THETA
+
+def test_step_figures_known_answer():
+    bits = np.array([0, 1] * 8)
+    sigma, theta = measure.step_figures(walk(bits, 2.04e-3, 1.96e-3), bits)
+    assert sigma == pytest.approx(2.0e-3, rel=1e-9)
+    assert theta == pytest.approx(0.02, rel=1e-9)
+
+
+def test_step_figures_scale_and_sign():
+    bits = np.array([0, 1, 0, 1, 1, 0])
+    sigma, theta = measure.step_figures(walk(bits, 4.08e-3, 3.92e-3), bits)
+    assert sigma == pytest.approx(4.0e-3)
+    assert theta == pytest.approx(0.02)
+    sigma, theta = measure.step_figures(walk(bits, 1.96e-3, 2.04e-3), bits)
+    assert theta == pytest.approx(-0.02)
+
+
+def test_step_figures_swapped_bits_fail():
+    bits = np.array([0, 1, 0, 1])
+    with pytest.raises(measure.MeasureError):
+        measure.step_figures(walk(bits, 2e-3, 2e-3), 1 - bits)
+
+
+def test_step_figures_length_mismatch_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.step_figures([0, 1, 2], [0, 1, 0])
+
+
+@pytest.mark.parametrize("theta", [1 / 49, 0.0286, 0.013])
+def test_theta_from_idle_stream(theta):
+    bits = idle_bits(theta, 300, offset=0.37)
+    assert measure.theta_from_double_ones(bits) == pytest.approx(theta, rel=0.08)
+
+
+def test_theta_resolution_beats_counting():
+    # 240 clocks of counting ones resolves theta only to 0.83%; spacing of double ones does better
+    for offset in (0.05, 0.45, 0.85):
+        bits = idle_bits(0.013, 300, offset=offset)
+        assert measure.theta_from_double_ones(bits) == pytest.approx(0.013, abs=0.0015)
+
+
+def test_theta_needs_two_double_ones():
+    with pytest.raises(measure.MeasureError):
+        measure.theta_from_double_ones([0, 1, 0, 1, 1, 0, 1, 0])
+
+
+# START-UP AND TRACKING
+
+def test_startup_counts_from_release():
+    n = 40
+    y = np.zeros(n)
+    x = np.zeros(n)
+    out_cm = np.full(n, 0.6)
+    vg_cm = np.full(n, 0.3)
+    out_cm[:9] = 0.65          # settles at sample 9
+    vg_cm[:13] = 0.32          # settles at sample 13, the later of the two
+    assert measure.startup_clocks(y, x, out_cm, 0.6, vg_cm, 0.3, release=2) == 11
+    out_cm[:13] = 0.6
+    vg_cm[:13] = 0.3
+    out_cm[:13] = 0.65         # the other order
+    vg_cm[:9] = 0.32
+    assert measure.startup_clocks(y, x, out_cm, 0.6, vg_cm, 0.3, release=2) == 11
+
+
+def test_startup_tracking_band():
+    n = 30
+    y = np.zeros(n)
+    y[:20] = 6e-3              # 3 sigma off until sample 20
+    assert measure.startup_clocks(y, np.zeros(n), np.full(n, 0.6), 0.6,
+                                  np.full(n, 0.3), 0.3, release=0) == 20
+
+
+def test_startup_never_settled_fails():
+    n = 10
+    with pytest.raises(measure.MeasureError):
+        measure.startup_clocks(np.zeros(n), np.zeros(n), np.full(n, 0.7), 0.6,
+                               np.full(n, 0.3), 0.3, release=0)
+
+
+def test_tracking_error_picks_worst_in_both_orders():
+    x = np.zeros(50)
+    early = np.zeros(50)
+    early[21], early[40] = 5e-3, -3e-3
+    late = np.zeros(50)
+    late[21], late[40] = 3e-3, -5e-3
+    assert measure.tracking_error(early, x, 20, 45) == pytest.approx(2.5)
+    assert measure.tracking_error(late, x, 20, 45) == pytest.approx(2.5)
+    # outside the window does not count
+    early[5] = 50e-3
+    assert measure.tracking_error(early, x, 20, 45) == pytest.approx(2.5)
+
+
+def test_tracking_window_must_fit():
+    with pytest.raises(measure.MeasureError):
+        measure.tracking_error(np.zeros(100), np.zeros(100), 20, 200)
+
+
+# LINEARITY
+
+def test_step_deviation_both_orders():
+    bits = np.array([0, 1] * 4)
+    low = (walk(bits, 2.00e-3, 2.00e-3, start=-0.45), bits)
+    mid = (walk(bits, 2.02e-3, 1.98e-3, start=0.0), bits)
+    high = (walk(bits, 2.03e-3, 2.01e-3, start=0.45), bits)
+    forward, _, sigmas = measure.step_deviation([low, mid, high])
+    backward, _, _ = measure.step_deviation([high, mid, low])
+    assert forward == pytest.approx(1.0, rel=1e-6)
+    assert backward == pytest.approx(1.0, rel=1e-6)
+    assert sigmas[1] == pytest.approx(2.0e-3)
+
+
+def test_step_deviation_needs_levels():
+    bits = np.array([0, 1])
+    with pytest.raises(measure.MeasureError):
+        measure.step_deviation([(walk(bits, 2e-3, 2e-3), bits)])
+
+
+# POWER
+
+def test_average_known_answer():
+    time = np.array([0.0, 1.0, 2.0, 4.0])
+    value = np.array([0.0, 2.0, 2.0, 0.0])
+    assert measure.average(time, value, 0.0, 4.0) == pytest.approx((1 + 2 + 2) / 4)
+    assert measure.average(time, value, 1.0, 2.0) == pytest.approx(2.0)
+    with pytest.raises(measure.MeasureError):
+        measure.average(time, value, 1.0, 5.0)
+
+
+def test_supply_power_counts_sinking_references():
+    time = np.linspace(0, 1e-3, 11)
+    table = {"time": time, "vsup": np.full(11, 1.2), "isup": np.full(11, -60e-6),
+             "irefp": np.full(11, -2e-6), "irefn": np.full(11, 2e-6),
+             "icm": np.zeros(11), "icmi": np.full(11, 1e-6)}
+    assert measure.supply_power(table, 0, 1e-3) == pytest.approx(1.2 * 65e-6)
+    table["irefp"], table["irefn"] = table["irefn"], table["irefp"]
+    assert measure.supply_power(table, 0, 1e-3) == pytest.approx(1.2 * 65e-6)
+
+
+def test_linearity_bench_end_to_end():
+    window = [0, 0, 0, 0, 1, 1, 1, 1]
+    bits, vref, levels = [], [], [0.0]
+    plan = [(window, 0.25), ([0] * 40, 1.2), (window, 0.25), ([1] * 80, 1.2), (window, 0.25)]
+    gain = {0.25: 1.0, 1.2: 4.8}
+    for index, (pattern, reference) in enumerate(plan):
+        for bit in pattern:
+            # the step grows 1% per 100 mV of output, so the windows differ by known amounts
+            scale = gain[reference] * (1 + 0.1 * levels[-1])
+            levels.append(levels[-1] + (-1.96e-3 if bit else 2.04e-3) * scale)
+            bits.append(bit)
+            vref.append(reference)
+    table = record(np.array(levels), np.array(bits), extra={"vref": (0.25, np.array(vref))})
+    figures = measure.bench_linearity(table, VDD)
+    assert figures["levels"] == 3
+    means = [figures[f"level{k}_mv"] * 1e-3 for k in range(3)]
+    sigmas = [figures[f"sigma{k}_mv"] for k in range(3)]
+    assert sigmas[0] == pytest.approx(2.0 * (1 + 0.1 * means[0]), rel=2e-3)
+    expected = 100 * 0.1 * (max(means) - min(means)) / (1 + 0.1 * means[0])
+    assert figures["step_dev_pct"] == pytest.approx(expected, rel=0.05)
+
+
+def test_linearity_skips_walks():
+    # a walk at the rails must never count as a measuring window
+    bits = [0, 1] * 4 + [0] * 6 + [0, 1] * 4
+    vref = [0.25] * 8 + [1.2] * 6 + [0.25] * 8
+    levels = [0.0]
+    for bit, reference in zip(bits, vref):
+        levels.append(levels[-1] + (-2e-3 if bit else 2e-3) * reference / 0.25)
+    table = record(np.array(levels), np.array(bits), extra={"vref": (0.25, np.array(vref))})
+    figures = measure.bench_linearity(table, VDD)
+    assert figures["levels"] == 2
+    assert figures["step_dev_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_idle_bench_end_to_end():
+    theta = 1 / 49
+    bits = idle_bits(theta, 200, offset=0.3)
+    levels = np.concatenate([[0.0], np.cumsum(np.where(bits == 1, -2e-3 * (1 - theta),
+                                                        2e-3 * (1 + theta)))])
+    table = record(levels[:-1], bits[:-1])
+    n = len(table["time"])
+    table["bit"] = np.roll(table["sel"], 10)
+    table["x"] = np.zeros(n)
+    table["rst_n"] = np.where(table["time"] > 0.6 * PERIOD, VDD, 0.0)
+    table["out_cm"] = np.where(table["time"] < 9.6 * PERIOD, 0.66, 0.6)
+    table["vg_cm"] = np.full(n, 0.3)
+    table["vcm"] = np.full(n, 0.6)
+    table["vcmi"] = np.full(n, 0.3)
+    figures = measure.bench_idle(table, VDD)
+    assert figures["startup_clocks"] == 9
+    assert figures["theta_pct"] == pytest.approx(100 * theta, rel=0.08)
+
+
+# WAVEFORM FILES
+
+def test_crossings_directions():
+    time = np.linspace(0, 4, 4001)
+    value = np.sin(2 * np.pi * time)
+    rising = measure.crossings(time, value, 0.5, rising=True)
+    falling = measure.crossings(time, value, 0.5, rising=False)
+    assert rising[0] == pytest.approx(1 / 12, abs=1e-4)
+    assert falling[0] == pytest.approx(5 / 12, abs=1e-4)
+    assert len(rising) == len(falling) == 4
+
+
+def test_step_bench_end_to_end(tmp_path):
+    bits = np.array([0, 1, 0, 1, 1, 0, 0, 1, 0, 1, 0, 1])
+    write_table(tmp_path / "step.dat", step_waveforms(bits, 2.04e-3, 1.96e-3))
+    figures = measure.bench_step(measure.read_table(str(tmp_path / "step.dat"),
+                                                    ["clk", "y", "sel", "int_rst"]), VDD)
+    assert figures["sigma_mv"] == pytest.approx(2.0, rel=1e-6)
+    assert figures["theta_pct"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_main_prints_figures(tmp_path, capsys):
+    bits = np.array([0, 1] * 6)
+    write_table(tmp_path / "step.dat", step_waveforms(bits, 2.1e-3, 1.9e-3))
+    assert measure.main(["step", "--dir", str(tmp_path), "--vdd", "1.2"]) == 0
+    out = capsys.readouterr().out
+    assert "sigma_mv = 2" in out
+    assert "theta_pct = 5" in out
+
+
+def test_missing_file_fails(tmp_path):
+    assert measure.main(["step", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
+
+
+def test_missing_supply_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert measure.main(["step", "--dir", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("name", ["garbled_row.dat", "short_row.dat", "no_time.dat"])
+def test_garbled_files_fail(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(os.path.join(CASES, name), ["clk"])
+
+
+def test_missing_column_fails(tmp_path):
+    write_table(tmp_path / "step.dat", {"time": [0.0, 1.0], "clk": [0.0, 1.2]})
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(tmp_path / "step.dat"), ["clk", "y"])
+
+
+def test_logic_level_rejects_midrail():
+    with pytest.raises(measure.MeasureError):
+        measure.logic_level(np.array([0.0, 0.6, 1.2]), VDD)
