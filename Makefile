@@ -11,7 +11,7 @@ coder:
 	signoff sim signoff/coder.toml sine --corner tt
 	signoff sim signoff/coder.toml idle --corner tt
 
-test: pytest signoff pending
+test: pytest pending signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,4 +1,5 @@
 dm_logic bench: reset count, CMP to SEL_M2 delay, BIT sequence, reset levels
+* Written by benches/make_dm_logic_bench.py; edit that script, not this deck.
 
 .param period=976.5625n
 .option method=gear reltol=1e-4

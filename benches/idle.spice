@@ -15,7 +15,7 @@ RTB test_bit_src test_bit 1k
 
 .save v(clk_src) v(rstn_src) v(xdut.outp) v(xdut.outn) v(xdut.xint.vgp) v(xdut.xint.vgn)
 + v(inp_src) v(inn_src) v(bit) v(vcm) v(vcmi)
-.tran 10n {tclk0+300*tclk} 0 20n
+.tran 10n {tclk0+300*tclk} 0 50n
 
 .control
 run

@@ -67,12 +67,12 @@ RTMN tmn vcmi 1e12
 * COMPARATOR SAMPLING CAPACITORS, CONNECTED IN PH1
 XTNP lp ph1 bsp vss sg13_lv_nmos w=1u l=0.13u
 XTPP lp ph1b bsp vdd sg13_lv_pmos w=2u l=0.13u
-XCSP tsp bsp cap_cmim w=36.5u l=36.5u
-XPSP tsp vss cparasitic c=300f
+XCSP tsp bsp cap_cmim w=40u l=40u
+XPSP tsp vss cparasitic c=470f
 XTNN ln ph1 bsn vss sg13_lv_nmos w=1u l=0.13u
 XTPN ln ph1b bsn vdd sg13_lv_pmos w=2u l=0.13u
-XCSN tsn bsn cap_cmim w=36.5u l=36.5u
-XPSN tsn vss cparasitic c=300f
+XCSN tsn bsn cap_cmim w=40u l=40u
+XPSN tsn vss cparasitic c=470f
 RTSP tsp vcmi 1e12
 RTSN tsn vcmi 1e12
 RBSP bsp vcm 1e12

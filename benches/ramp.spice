@@ -16,7 +16,7 @@ VTB test_bit_src 0 0
 RTB test_bit_src test_bit 1k
 
 .save v(clk_src) v(xdut.outp) v(xdut.outn) v(xdut.int_rst) v(inp_src) v(inn_src)
-.tran 10n {tint+201*tclk} 0 20n
+.tran 10n {tint+201*tclk} 0 50n
 
 .control
 run

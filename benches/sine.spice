@@ -20,7 +20,7 @@ RTB test_bit_src test_bit 1k
 
 .save v(clk_src) v(xdut.outp) v(xdut.outn) v(xdut.int_rst) v(inp_src) v(inn_src) v(vdd)
 + i(vsup) i(vrp) i(vrn) i(vcm) i(vci)
-.tran 10n {tint+321*tclk} 0 20n
+.tran 10n {tint+321*tclk} 0 50n
 
 .control
 run
