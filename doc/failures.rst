@@ -59,6 +59,23 @@ Clock generator and logic
 - A failed meas keeps its old value, which could hide an error or count an edge twice. Each
   measured vector is now set to a failing value before its meas runs.
 
+Simulation
+----------
+
+- Whole-coder transients stopped with "Timestep too small" every 5 to 30 clocks, at clock or
+  stimulus edges, with a different node named each time. The clock generator or the logic alone
+  ran 100 us clean, and together they failed. Tighter tolerances (chgtol 1e-16, maxord 1) only
+  moved the failure, at two to three times the cost. The failure was reduced to a single kit
+  flip-flop with its clock buffer: nodes inside the kit cells and the PSP model carry no
+  capacitance of their own, and with the model's gate current and impact ionisation on, Newton
+  fails at such a node even at a 1e-20 s step. The whole-coder decks now set cshunt, which puts
+  1 fF from every node to ground, far below any wiring load, and the runs complete.
+- With a series resistance in the supply, ngspice stalled on the supply node during the power-up
+  ramp. The decks now drive the supply pins stiff and give the common modes and references
+  100 Ohm (20 Ohm) and 10 pF, as their buffers would.
+- The first step bench of the stripped reproducer had the bias pins unloaded, so 5 uA into
+  100 MOhm put 430 V on them. Such reduced decks must keep a load on every current pin.
+
 Benches
 -------
 
