@@ -70,7 +70,23 @@ make coder      # the whole coder at typical, printing its figures
 make test       # pytest, then signoff run on every configuration, then the pending list
 ```
 
-CI runs `.ci/run`, which installs the Python packages in requirements.txt and then runs
-`make test`.
+CI runs `.ci/run`, which installs make and the Python packages in requirements.txt and then
+runs `make test`.
 
-OPEN_ITEMS
+## Simulation cost
+
+The whole coder (about 650 PSP transistors and 370 MIM capacitors) runs at about 11 CPU-seconds
+a clock at typical in ngspice 45 (step bench, 29 clocks in 317 s), against the 3 CPU-seconds
+that the plan assumed. The kit standard cells of dm_logic and clockgen hold half of the
+transistors, and every clock edge costs several hundred time points. The whole-coder decks run
+with chgtol = 1e-16, which roughly doubles the cost, because with the default charge tolerance
+ngspice stalled with "Timestep too small" every 5 to 30 clocks. Even so, some corner and
+mismatch runs still stall (doc/failures.rst has the reduction of the stall to one kit flip-flop).
+Each run that stalls fails its rows, and those rows stand in signoff/pending.
+
+## Open items
+
+signoff/pending lists every row that is not met yet, with its reason, and every part of the
+specification that is not built yet: the Python model, the RTL and its flow, the drawn integrator
+core and its configuration of kind analog, the four planted faults, the crossings run, the
+overload run and the datasheet. CI prints the list before it runs signoff.
