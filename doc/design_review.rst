@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements
 and the plan. They worked cases through it by hand and with small loop models, and ran no circuit
 simulation. A second review of the plan added cases S1 to S3. Every finding below changed the plan, and the
-last column says which test or run covers it today and which part is still to come.
+last column says which test or run covers it and which part is still to come. Every
+whole-circuit row named below is written and run in CI, but ngspice does not finish those runs
+yet (doc/failures.rst), so the cases they cover are open until it does.
 
 .. list-table::
    :header-rows: 1
@@ -23,6 +25,8 @@ last column says which test or run covers it today and which part is still to co
      - The -2 parcel's top- and bottom-plate switches are gated by SEL_M2, and the OTA's input
        pair, sinks and loads are 100 um2 or more each, for σ_Vos ≤ 0.4 mV.
      - theta_mismatch (30 samples of the step bench at tt); step and theta at every corner.
+       Open while the runs stall. The OTA bench gives σ_Vos = 0.31 mV over 30 samples at tt
+       (a run outside CI).
    * - D2
      - A differential short at reset leaves the virtual grounds at VCM, 180 mV beyond the PMOS
        pair's headroom at ss_cold, and they recover at about 1% a clock.
@@ -35,7 +39,8 @@ last column says which test or run covers it today and which part is still to co
        decisions flip.
      - costs margin
      - The comparator is held to 80 uV rms with about 2 pF sampling capacitors a side.
-     - The comparator's own .noise estimate now. The idle_noise row waits for the model.
+     - The comparator's own .noise estimate now, 69 uV at tt and 77 uV at ff_hot (a run outside
+       CI), with the StrongARM's own noise not simulated. The idle_noise row waits for the model.
    * - D4
      - Idle tones and 1/f noise were under-counted in the noise budget.
      - costs margin
@@ -50,14 +55,15 @@ last column says which test or run covers it today and which part is still to co
      - Phase margin benched in PH2 alone misses PH1, where the load falls and β rises.
      - costs margin
      - The ota bench runs both phase configurations and prints the smaller margin.
-     - ota_pm and ota_cm_pm at every corner.
+     - ota_pm and ota_cm_pm at every corner, both met (77 and 91 degrees at the worst corner).
    * - D7
      - Output headroom is worst hot. At 85 C and 1.14 V the output stacks needed more than the
        0.345 V available.
      - blocks step_linearity at a crossing
      - Output stacks are sized for 2 Vdsat ≤ 0.30 V at 85 C and 1.14 V.
-     - step_linearity and dc_gain at every corner now. The crossings run (ss and ff at 85 C and
-       1.14 V) is still to come and is listed as open.
+     - ota_dc_gain at every corner, met (86 dB at ff_hot). A run outside CI at ss and ff with
+       85 C and 1.14 V kept 77.5 dB at ±0.45 V. step_linearity is open while its runs stall, and
+       the crossings run is listed as open.
    * - D8
      - Inputs beyond the swing wind up the virtual grounds, so y stays clipped for 86 clocks.
      - costs margin
@@ -75,9 +81,11 @@ last column says which test or run covers it today and which part is still to co
      - Four clocks of reset after release cannot set the common modes when the clock starts only
        at release. Each output must move 60 pF by up to 0.6 V, about 3.6 us at 10 uA a side.
      - blocks startup
-     - INT_RST is held for 12 clocks after RST_N rises. Every whole-circuit bench keeps the
-       clock stopped through reset and starts it 100 ns after release.
-     - startup row of the idle bench at every corner.
+     - INT_RST is held for 12 clocks after RST_N rises, not the four of the first plan. Every
+       whole-circuit bench keeps the clock stopped through reset and starts it 100 ns after
+       release.
+     - startup row of the idle bench at every corner, open while its runs stall. The reset_clocks
+       row holds the count at 12.
    * - S3
      - Step size and step linearity are bound to the extracted netlist, but only one row was
        planned on the extracted core, so an extracted linearity miss would pass unseen.

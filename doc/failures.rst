@@ -62,14 +62,19 @@ Clock generator and logic
 Simulation
 ----------
 
-- Whole-coder transients stopped with "Timestep too small" every 5 to 30 clocks, at clock or
+- Whole-coder transients stop with "Timestep too small" every 5 to 30 clocks, at clock or
   stimulus edges, with a different node named each time. The clock generator or the logic alone
-  ran 100 us clean, and together they failed. Tighter tolerances (chgtol 1e-16, maxord 1) only
-  moved the failure, at two to three times the cost. The failure was reduced to a single kit
-  flip-flop with its clock buffer: nodes inside the kit cells and the PSP model carry no
-  capacitance of their own, and with the model's gate current and impact ionisation on, Newton
-  fails at such a node even at a 1e-20 s step. The whole-coder decks now set cshunt, which puts
-  1 fF from every node to ground, far below any wiring load, and the runs complete.
+  ran 100 us clean, and together they failed. The stall was reduced to a single kit flip-flop
+  (sg13g2_dfrbpq_1) with its buffers. With ngspice's debug output it is a NaN, not a bad node: a
+  trial step lands on an edge that flips a floating stack node inside a cell, and because the
+  PSP103 model has no voltage limiting, Newton runs that node to -3.7e7 V until the junction
+  current overflows. ngspice then retries from that failed iterate, so every smaller step is NaN
+  too. Tighter tolerances (chgtol 1e-16, maxord 1) only moved the failure, at two to three times
+  the cost. The decks in CI still carry chgtol 1e-16 and still stall.
+- The cure found so far is cshunt = 1e-15, 1 fF from every node to ground, which caps the Newton
+  excursions. With chgtol 1e-16 it took the step deck at tt to its end at the same cost, and the
+  single flip-flop reproducer to 100 us. It was run once on each and is not yet in the decks;
+  cshunt alone stalled during the power-up ramp, and cshunt 1e-16 did not help.
 - With a series resistance in the supply, ngspice stalled on the supply node during the power-up
   ramp. The decks now drive the supply pins stiff and give the common modes and references
   100 Ohm (20 Ohm) and 10 pF, as their buffers would.

@@ -30,7 +30,35 @@ III.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the signoff run of CI on commit 2df8d4c (`signoff run signoff/coder.toml`, schematics
+with estimated wire loads, no layout yet), except where a row names another run. Every figure is
+from transistor-level simulation. Rows that ngspice could not finish have no figure and stand in
+signoff/pending.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| step (mV) | 1.9 to 2.1 | 1.999 | no value | no value | open: ngspice stall at ss_cold and ff_hot |
+| theta (%) | 1.0 to 3.0 | 2.05 | no value | no value | open: ngspice stall at ss_cold and ff_hot |
+| theta_mismatch (%) | 1.0 to 3.0, 30 samples | some samples only | | | open: ngspice stall in several samples |
+| step_linearity (%) | at most 2.0 | no value | no value | no value | open: ngspice stall |
+| ramp_track (σ) | at most 2.5 | no value | no value | no value | open: ngspice stall |
+| sine_track (σ) | at most 2.5 | no value | | | open: ngspice stall at 2.57 us |
+| idle_theta (%) | 1.0 to 3.0 | no value | no value | no value | open: ngspice stall |
+| startup (clocks) | at most 20 | no value | no value | no value | open: ngspice stall |
+| power (uW) | at most 200 | no value | | | open: ngspice stall |
+| ota_pm (deg) | at least 60 | 79.9 | 81.4 | 77.3 | met |
+| ota_cm_pm (deg) | at least 60 | 91.3 | 93.7 | 92.5 | met |
+| ota_dc_gain (dB) | at least 66 | 87.7 | 88.2 | 86.1 | met |
+| comparator_decision (ns) | at most 8 | 2.07 | 4.62 | 1.30 | met |
+| comparator_errors | 0 | 0 | 0 | 0 | met |
+| clock_gap_min, clock_gap_max (ns) | 15 to 25 | 17.98 to 22.03 | 18.33 to 22.71 | 18.16 to 22.24 | met |
+| clock_early_min, clock_early_max (ns) | 3 to 5 | 4.00 to 4.02 | 4.29 to 4.34 | 4.05 to 4.06 | met |
+| reset_clocks | 12 | 12 (outside CI, `signoff sim`) | no value | | open: ngspice stall at ss_cold |
+| idle_noise, model_step, logic and flow rows | | | | | open: not built yet |
+
+The step and θ at tt come from the step bench (16 steps of TEST_BIT through the real logic and
+switches, with the comparator loading the integrator). The up step is 2.040 mV and the down step
+1.958 mV, so θ sits at the planned 1/49 = 2.04%.
 
 ## Pins
 
@@ -75,14 +103,15 @@ runs `make test`.
 
 ## Simulation cost
 
-The whole coder (about 650 PSP transistors and 370 MIM capacitors) runs at about 11 CPU-seconds
-a clock at typical in ngspice 45 (step bench, 29 clocks in 317 s), against the 3 CPU-seconds
-that the plan assumed. The kit standard cells of dm_logic and clockgen hold half of the
-transistors, and every clock edge costs several hundred time points. The whole-coder decks run
-with chgtol = 1e-16, which roughly doubles the cost, because with the default charge tolerance
-ngspice stalled with "Timestep too small" every 5 to 30 clocks. Even so, some corner and
-mismatch runs still stall (doc/failures.rst has the reduction of the stall to one kit flip-flop).
-Each run that stalls fails its rows, and those rows stand in signoff/pending.
+The whole coder (about 490 PSP transistors and 240 MIM capacitors) costs
+about 11 CPU-seconds a clock at typical in ngspice 45: the step bench, 29 clocks from power-up,
+took 317 s in a run of the committed deck outside CI. The plan assumed 3 CPU-seconds a clock.
+The kit standard cells of dm_logic and clockgen hold 300 of the transistors, and every
+clock edge costs several hundred time points. The decks run with chgtol = 1e-16, which roughly
+doubles the cost, and still stall with "Timestep too small" in most corner runs
+(doc/failures.rst has the reduction of the stall to one kit flip-flop and the cure found so far).
+At that cost a whole CI run with every transient finishing would need about 660 CPU-minutes,
+more than an hour on 8 cores, against the 30 minutes aimed at.
 
 ## Open items
 
