@@ -85,7 +85,8 @@ yet (doc/failures.rst), so the cases they cover are open until it does.
        whole-circuit bench keeps the clock stopped through reset and starts it 100 ns after
        release.
      - startup row of the idle bench at every corner, open while its runs stall. The reset_clocks
-       row holds the count at 12.
+       row holds the count at 12. The ripple counter counted only 8 in the whole coder at tt
+       (doc/failures.rst), so this case is open until the counter is mended.
    * - S3
      - Step size and step linearity are bound to the extracted netlist, but only one row was
        planned on the extracted core, so an extracted linearity miss would pass unseen.

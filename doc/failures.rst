@@ -58,6 +58,14 @@ Clock generator and logic
   error. It is now released 500 ns after that clock edge.
 - A failed meas keeps its old value, which could hide an error or count an edge twice. Each
   measured vector is now set to a failing value before its meas runs.
+- The synchronous reset counter took 308 transistors, half of the coder's, so it was replaced by a
+  four-bit ripple counter whose clock is gated by the count-of-12 decode. In the whole coder at
+  tt (step bench of CI on commit 5c62333) INT_RST then fell after 8 clock edges instead of 12,
+  while the dm_logic bench counted 12. The decode is the suspect, because it is not glitch-free
+  if the top bit rises at the 7-to-8 carry while the falling Q of bit 2 is still above the NAND's
+  threshold, and a glitch on the gated clock would add counts. The inner nodes were not saved, so
+  this is not shown yet, and it is not fixed yet. The fix is to take INT_RST from a
+  flop, as the first design did, and to decode on the clock edge rather than through the ripple.
 
 Simulation
 ----------

@@ -30,15 +30,16 @@ III.
 
 ## Results
 
-Figures from the signoff run of CI on commit 2df8d4c (`signoff run signoff/coder.toml`, schematics
-with estimated wire loads, no layout yet), except where a row names another run. Every figure is
+Figures from the run logs of `signoff run signoff/coder.toml` in CI on commits 2df8d4c (block
+benches) and 5c62333 (step bench), on schematics with estimated wire loads and no layout yet,
+except where a row names another run. Every figure is
 from transistor-level simulation. Rows that ngspice could not finish have no figure and stand in
 signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | step (mV) | 1.9 to 2.1 | 1.999 | no value | no value | open: ngspice stall at ss_cold and ff_hot |
-| theta (%) | 1.0 to 3.0 | 2.05 | no value | no value | open: ngspice stall at ss_cold and ff_hot |
+| theta (%) | 1.0 to 3.0 | 2.04 | no value | no value | open: ngspice stall at ss_cold and ff_hot |
 | theta_mismatch (%) | 1.0 to 3.0, 30 samples | some samples only | | | open: ngspice stall in several samples |
 | step_linearity (%) | at most 2.0 | no value | no value | no value | open: ngspice stall |
 | ramp_track (σ) | at most 2.5 | no value | no value | no value | open: ngspice stall |
@@ -53,12 +54,12 @@ signoff/pending.
 | comparator_errors | 0 | 0 | 0 | 0 | met |
 | clock_gap_min, clock_gap_max (ns) | 15 to 25 | 17.98 to 22.03 | 18.33 to 22.71 | 18.16 to 22.24 | met |
 | clock_early_min, clock_early_max (ns) | 3 to 5 | 4.00 to 4.02 | 4.29 to 4.34 | 4.05 to 4.06 | met |
-| reset_clocks | 12 | 12 (outside CI, `signoff sim`) | no value | | open: ngspice stall at ss_cold |
+| reset_clocks | 12 | 12 on the dm_logic bench (outside CI, `signoff sim`), 8 in the whole coder | no value | | open: stall at ss_cold, and the ripple counter counts 8 in the coder |
 | idle_noise, model_step, logic and flow rows | | | | | open: not built yet |
 
-The step and θ at tt come from the step bench (16 steps of TEST_BIT through the real logic and
-switches, with the comparator loading the integrator). The up step is 2.040 mV and the down step
-1.958 mV, so θ sits at the planned 1/49 = 2.04%.
+The step and θ at tt come from the step bench (steps forced by TEST_BIT through the real logic
+and switches, with the comparator loading the integrator): 1.9989 mV and 2.045% over 20 steps.
+The up step is 2.040 mV and the down step 1.958 mV, so θ sits at the planned 1/49 = 2.04%.
 
 ## Pins
 
