@@ -83,9 +83,9 @@ Simulation
   excursions. With chgtol 1e-16 it took the step deck at tt to its end at the same cost, and the
   single flip-flop reproducer to 100 us. In a scratch copy of the project with cshunt added, the
   step bench also ran to its end at ss_cold (1.992 mV, θ 2.04%) and ff_hot (2.001 mV, 2.09%),
-  where the committed decks stall (`signoff sim signoff/coder.toml step --corner ...`). It is
-  not yet in the decks, because a whole CI run with every transient finishing could not be
-  checked this session. cshunt alone stalled during the power-up ramp, and cshunt 1e-16 did not
+  where the committed decks stall (`signoff sim signoff/coder.toml step --corner ...`). The ramp
+  bench at tt with cshunt still stalled, at 1.59 us, so cshunt is not a cure on its own and is
+  not in the decks yet. cshunt alone stalled during the power-up ramp, and cshunt 1e-16 did not
   help.
 - With a series resistance in the supply, ngspice stalled on the supply node during the power-up
   ramp. The decks now drive the supply pins stiff and give the common modes and references

@@ -31,7 +31,7 @@ III.
 ## Results
 
 Figures from the run logs of `signoff run signoff/coder.toml` in CI on commits 2df8d4c (block
-benches) and 5c62333 (step bench), on schematics with estimated wire loads and no layout yet,
+benches) and 5c62333 (step bench, and the run that took 23 minutes), on schematics with estimated wire loads and no layout yet,
 except where a row names another run. Every figure is
 from transistor-level simulation. Rows that ngspice could not finish have no figure and stand in
 signoff/pending.
@@ -40,7 +40,7 @@ signoff/pending.
 |---|---|---|---|---|---|
 | step (mV) | 1.9 to 2.1 | 1.999 | no value | no value | open: ngspice stall at ss_cold and ff_hot |
 | theta (%) | 1.0 to 3.0 | 2.04 | no value | no value | open: ngspice stall at ss_cold and ff_hot |
-| theta_mismatch (%) | 1.0 to 3.0, 30 samples | some samples only | | | open: ngspice stall in several samples |
+| theta_mismatch (%) | 1.0 to 3.0, 30 samples | 17 of 30 samples only | | | open: ngspice stall in 13 samples |
 | step_linearity (%) | at most 2.0 | no value | no value | no value | open: ngspice stall |
 | ramp_track (σ) | at most 2.5 | no value | no value | no value | open: ngspice stall |
 | sine_track (σ) | at most 2.5 | no value | | | open: ngspice stall at 2.57 us |
