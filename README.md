@@ -111,8 +111,9 @@ The kit standard cells of dm_logic and clockgen hold 300 of the transistors, and
 clock edge costs several hundred time points. The decks run with chgtol = 1e-16, which roughly
 doubles the cost, and still stall with "Timestep too small" in most corner runs
 (doc/failures.rst has the reduction of the stall to one kit flip-flop and the cure found so far).
-At that cost a whole CI run with every transient finishing would need about 660 CPU-minutes,
-more than an hour on 8 cores, against the 30 minutes aimed at.
+A whole CI run (`.ci/run` on a clean clone of commit 5c62333, 8 cores) took 23 minutes, only
+because most transients stall early. With every transient finishing it would need about
+660 CPU-minutes at this cost, more than an hour on 8 cores, against the 30 minutes aimed at.
 
 ## Open items
 
