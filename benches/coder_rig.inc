@@ -36,6 +36,6 @@ XDUT vdd vss clk rst_n inp inn vrefp vrefn vcm vcmi ibias_ota ibias_cmp test_en 
 XBL bit_b bit vdd vss sg13g2_inv_1
 XBW bit vss cparasitic c=30f
 
-* Newton stalled at clock edges now and then with the default charge tolerance, once the clock
-* generator and the logic ran together, so chgtol is a hundred times tighter than the default.
+* Newton stalls at clock edges once the clock generator and the logic run together. chgtol a
+* hundred times tighter than the default makes the stalls rarer but does not end them.
 .option method=gear reltol=1e-3 chgtol=1e-16

@@ -10,10 +10,10 @@ XLAT SEL_M2 sel_d PH2 RST_N VDD VSS sg13g2_dllrq_1      $ two NAND2 inputs, a fl
 XBITREG BIT CLK SEL_M2 RST_N VDD VSS sg13g2_dfrbpq_1    $ 50 fF pin load
 
 * RESET COUNTER
-* A four-bit ripple counter clocked by CLK while hold is high. hold falls at
-* a count of 12 (1100), the first state with both top bits set, so no
-* intermediate ripple state can pull it low early. The gated clock then
-* stays low and the count holds until the next reset.
+* A four-bit ripple counter clocked by CLK while hold is high. hold is meant
+* to fall at a count of 12 (1100) and gate the clock off until the next reset.
+* In the whole coder it fell after 8 edges, most likely a decode glitch at the
+* 7-to-8 carry (doc/failures.rst), so this counter must still be mended.
 XCG count_clk CLK hold VDD VSS sg13g2_and2_1            $ minimum size
 XC0 count0 count_clk next0 RST_N VDD VSS sg13g2_dfrbpq_1
 XI0 next0 count0 VDD VSS sg13g2_inv_1                   $ toggles bit 0, clocks bit 1
