@@ -1,8 +1,10 @@
 PYTHON ?= python3
+CORNER ?= tt
+BENCHES := step linearity ota idle ramp sine comparator clockgen
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all coder test pytest signoff pending clean
+.PHONY: all coder test pytest signoff pending clean $(BENCHES)
 
 all: test
 
@@ -10,6 +12,10 @@ all: test
 coder:
 	signoff sim signoff/coder.toml sine --corner tt
 	signoff sim signoff/coder.toml idle --corner tt
+
+# one bench at one corner, for example make step CORNER=ss_cold
+$(BENCHES):
+	signoff sim signoff/coder.toml $@ --corner $(CORNER)
 
 test: pytest pending signoff
 

@@ -15,6 +15,7 @@ RTB test_bit_src test_bit 1k
 
 .save v(clk_src) v(rstn_src) v(xdut.outp) v(xdut.outn) v(xdut.xint.vgp) v(xdut.xint.vgn)
 + v(inp_src) v(inn_src) v(bit) v(vcm) v(vcmi)
++ v(xdut.phc) v(xdut.xcmp.outp) v(xdut.xcmp.outn) v(xdut.cmp) v(xdut.int_rst) v(vdd)
 .tran 10n {tclk0+300*tclk} 0 50n
 
 .control
@@ -28,9 +29,14 @@ let out_cm = (v(xdut.outp) + v(xdut.outn)) / 2
 let vg_cm = (v(xdut.xint.vgp) + v(xdut.xint.vgn)) / 2
 let vcm = v(vcm)
 let vcmi = v(vcmi)
+let phc = v(xdut.phc)
+let preamp = v(xdut.xcmp.outp) - v(xdut.xcmp.outn)
+let cmp = v(xdut.cmp)
+let int_rst = v(xdut.int_rst)
+let vsup = v(vdd)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata idle.dat clk rst_n y x bit out_cm vg_cm vcm vcmi
+wrdata idle.dat clk rst_n y x bit out_cm vg_cm vcm vcmi phc preamp cmp int_rst vsup
 .endc
 .end

@@ -10,6 +10,7 @@ SIGMA = 2.0e-3          # nominal mean step, V differential
 CM_TOLERANCE = 10e-3    # common-mode settling band, V
 TRACK_BAND = 2.5        # tracking band for start-up, in units of SIGMA
 REFERENCE = 0.250       # nominal VREFP - VREFN, V
+DECISION_DELAY = 100e-9 # CMP is read this long after the strobe, s
 
 
 class MeasureError(Exception):
@@ -182,6 +183,54 @@ def step_deviation(segments):
     return 100.0 * (max(sigmas) - min(sigmas)) / centre, levels, sigmas
 
 
+def decisions(time, phc, preamp, cmp, int_rst, vdd):
+    """Count the comparator decisions that disagree with the preamplifier's sign at the strobe.
+
+    Each rising PHC edge is a decision. CMP must be high where the preamplifier output is
+    positive (y above x) and low where it is negative. Strobes while INT_RST is high are not
+    counted. Returns the wrong count, the count of decisions and the smallest |preamp| seen.
+    """
+    strobes = crossings(time, phc, vdd / 2, rising=True)
+    strobes = strobes[strobes + DECISION_DELAY <= time[-1]]
+    if len(strobes) == 0:
+        raise MeasureError("no strobe in the record")
+    resetting = logic_level(sample(time, int_rst, strobes), vdd) == 1
+    strobes = strobes[~resetting]
+    if len(strobes) < 2:
+        raise MeasureError("fewer than two strobes after reset")
+    sign = sample(time, preamp, strobes) > 0
+    decided = logic_level(sample(time, cmp, strobes + DECISION_DELAY), vdd) == 1
+    margin = float(np.min(np.abs(sample(time, preamp, strobes))))
+    return int(np.sum(sign != decided)), len(strobes), margin
+
+
+def reset_clocks(time, clk, rst_n, int_rst, vdd, settled):
+    """Rising CLK edges from RST_N rising to INT_RST falling.
+
+    INT_RST must be high from settled (the supply up) until RST_N rises.
+    """
+    release = crossings(time, rst_n, vdd / 2, rising=True)
+    if len(release) != 1:
+        raise MeasureError("RST_N must rise exactly once")
+    during = (time >= settled) & (time <= release[0])
+    if not np.any(during):
+        raise MeasureError("no record between the supply settling and reset release")
+    if np.any(int_rst[during] < 0.9 * vdd):
+        raise MeasureError("INT_RST is not high throughout reset")
+    falls = crossings(time, int_rst, vdd / 2, rising=False)
+    falls = falls[falls > release[0]]
+    if len(falls) != 1:
+        raise MeasureError(f"INT_RST falls {len(falls)} times after release, not once")
+    edges = crossings(time, clk, vdd / 2, rising=True)
+    return int(np.sum((edges > release[0]) & (edges < falls[0])))
+
+
+def decision_figures(table, vdd):
+    wrong, count, margin = decisions(table["time"], table["phc"], table["preamp"], table["cmp"],
+                                     table["int_rst"], vdd)
+    return {"wrong_decisions": wrong, "decisions": count, "decision_margin_uv": margin * 1e6}
+
+
 # BENCHES
 
 def after_reset(table, instants, vdd):
@@ -264,8 +313,13 @@ def bench_idle(table, vdd):
     clocks = startup_clocks(y, x, out_cm, vcm, vg_cm, vcmi, start)
     bits = logic_level(sample(time, table["bit"], instants), vdd)
     theta = theta_from_double_ones(bits[start + clocks:])
-    return {"startup_clocks": clocks, "theta_pct": theta * 100,
-            "idle_clocks": len(bits) - start - clocks}
+    figures = {"startup_clocks": clocks, "theta_pct": theta * 100,
+               "idle_clocks": len(bits) - start - clocks}
+    settled = time[np.argmax(table["vsup"] >= 0.99 * vdd)]
+    figures["int_rst_clocks"] = reset_clocks(time, table["clk"], table["rst_n"],
+                                             table["int_rst"], vdd, settled)
+    figures.update(decision_figures(table, vdd))
+    return figures
 
 
 def bench_tracking(table, vdd, first, last):
@@ -279,21 +333,28 @@ def bench_tracking(table, vdd, first, last):
 
 
 def bench_ramp(table, vdd):
-    return bench_tracking(table, vdd, 20, 200)[0]
+    figures = bench_tracking(table, vdd, 20, 200)[0]
+    figures.update(decision_figures(table, vdd))
+    return figures
 
 
 def bench_sine(table, vdd):
     figures, instants = bench_tracking(table, vdd, 20, 320)
     figures["power_uw"] = supply_power(table, instants[20], instants[320 - 1]) * 1e6
+    figures.update(decision_figures(table, vdd))
     return figures
+
+
+LOOP = ["phc", "preamp", "cmp", "int_rst"]
 
 
 BENCHES = {
     "step": (bench_step, ["clk", "y", "sel", "int_rst"]),
     "linearity": (bench_linearity, ["clk", "y", "sel", "int_rst", "vref"]),
-    "idle": (bench_idle, ["clk", "y", "x", "bit", "rst_n", "out_cm", "vg_cm", "vcm", "vcmi"]),
-    "ramp": (bench_ramp, ["clk", "y", "x", "int_rst"]),
-    "sine": (bench_sine, ["clk", "y", "x", "int_rst", "vsup", "isup", "irefp", "irefn", "icm", "icmi"]),
+    "idle": (bench_idle, ["clk", "y", "x", "bit", "rst_n", "out_cm", "vg_cm", "vcm", "vcmi",
+                          "vsup"] + LOOP),
+    "ramp": (bench_ramp, ["clk", "y", "x"] + LOOP),
+    "sine": (bench_sine, ["clk", "y", "x", "vsup", "isup", "irefp", "irefn", "icm", "icmi"] + LOOP),
 }
 
 

@@ -16,6 +16,7 @@ VTB test_bit_src 0 0
 RTB test_bit_src test_bit 1k
 
 .save v(clk_src) v(xdut.outp) v(xdut.outn) v(xdut.int_rst) v(inp_src) v(inn_src)
++ v(xdut.phc) v(xdut.xcmp.outp) v(xdut.xcmp.outn) v(xdut.cmp)
 .tran 10n {tint+201*tclk} 0 50n
 
 .control
@@ -24,9 +25,12 @@ let clk = v(clk_src)
 let y = v(xdut.outp) - v(xdut.outn)
 let x = v(inp_src) - v(inn_src)
 let int_rst = v(xdut.int_rst)
+let phc = v(xdut.phc)
+let preamp = v(xdut.xcmp.outp) - v(xdut.xcmp.outn)
+let cmp = v(xdut.cmp)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata ramp.dat clk y x int_rst
+wrdata ramp.dat clk y x int_rst phc preamp cmp
 .endc
 .end

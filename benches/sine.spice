@@ -20,6 +20,7 @@ RTB test_bit_src test_bit 1k
 
 .save v(clk_src) v(xdut.outp) v(xdut.outn) v(xdut.int_rst) v(inp_src) v(inn_src) v(vdd)
 + i(vsup) i(vrp) i(vrn) i(vcm) i(vci)
++ v(xdut.phc) v(xdut.xcmp.outp) v(xdut.xcmp.outn) v(xdut.cmp)
 .tran 10n {tint+321*tclk} 0 50n
 
 .control
@@ -34,9 +35,12 @@ let irefp = i(vrp)
 let irefn = i(vrn)
 let icm = i(vcm)
 let icmi = i(vci)
+let phc = v(xdut.phc)
+let preamp = v(xdut.xcmp.outp) - v(xdut.xcmp.outn)
+let cmp = v(xdut.cmp)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata sine.dat clk y x int_rst vsup isup irefp irefn icm icmi
+wrdata sine.dat clk y x int_rst vsup isup irefp irefn icm icmi phc preamp cmp
 .endc
 .end

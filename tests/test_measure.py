@@ -266,9 +266,106 @@ def test_idle_bench_end_to_end():
     table["vg_cm"] = np.full(n, 0.3)
     table["vcm"] = np.full(n, 0.6)
     table["vcmi"] = np.full(n, 0.3)
+    table["vsup"] = np.full(n, VDD)
+    table.update(strobed(table["time"], table["int_rst"], lambda k: (-1) ** k * 1e-3,
+                         lambda k: k % 2 == 0))
     figures = measure.bench_idle(table, VDD)
     assert figures["startup_clocks"] == 9
     assert figures["theta_pct"] == pytest.approx(100 * theta, rel=0.08)
+    assert figures["int_rst_clocks"] == 2
+    assert figures["wrong_decisions"] == 0
+
+
+# DECISIONS AND RESET COUNT
+
+def strobed(time, int_rst, preamp_of, high_of, points=40):
+    """PHC rising 0.45 periods into each clock, the preamplifier output and CMP step-wise.
+
+    Clock k strobes with preamp_of(k), and CMP takes high_of(k) 5 ns after the strobe. Away
+    from the strobe the preamplifier reads the opposite sign, so a wrong edge is caught.
+    """
+    cycle = time / PERIOD
+    phc = np.where((cycle % 1.0 >= 0.45) & (cycle % 1.0 < 0.5), VDD, 0.0)
+    near = (cycle % 1.0 >= 0.3) & (cycle % 1.0 < 0.49)
+    preamp = np.array([preamp_of(j) for j in np.floor(cycle).astype(int)]) * np.where(near, 1, -1)
+    decided = np.floor(cycle - 0.45 - 5e-9 / PERIOD).astype(int)
+    cmp = np.array([VDD if j >= 0 and high_of(j) else 0.0 for j in decided])
+    return {"phc": phc, "preamp": preamp, "cmp": cmp}
+
+
+def decision_record(clocks, preamp_of, high_of, reset_until=0.0):
+    time = np.linspace(0, clocks * PERIOD, clocks * 400 + 1)
+    int_rst = np.where(time < reset_until * PERIOD, VDD, 0.0)
+    table = strobed(time, int_rst, preamp_of, high_of)
+    return time, table["phc"], table["preamp"], table["cmp"], int_rst
+
+
+def test_decisions_all_right():
+    record_ = decision_record(20, lambda k: (-1) ** k * 2e-3, lambda k: k % 2 == 0)
+    wrong, count, margin = measure.decisions(*record_, VDD)
+    assert (wrong, count) == (0, 20)
+    assert margin == pytest.approx(2e-3)
+
+
+def test_decisions_swapped_sign_all_wrong():
+    record_ = decision_record(20, lambda k: (-1) ** k * 2e-3, lambda k: k % 2 == 1)
+    assert measure.decisions(*record_, VDD)[:2] == (20, 20)
+
+
+def test_decisions_one_flip_counted_and_margin_is_smallest():
+    record_ = decision_record(20, lambda k: 5e-6 if k == 7 else -1e-3, lambda k: False)
+    wrong, count, margin = measure.decisions(*record_, VDD)
+    assert (wrong, count) == (1, 20)
+    assert margin == pytest.approx(5e-6)
+
+
+def test_decisions_skip_reset():
+    # clocks 0 to 4 are wrong but INT_RST is high at their strobes
+    record_ = decision_record(20, lambda k: 1e-3, lambda k: k >= 5, reset_until=5.0)
+    assert measure.decisions(*record_, VDD)[:2] == (0, 15)
+
+
+def test_decisions_need_strobes():
+    time = np.linspace(0, 10 * PERIOD, 4001)
+    zeros = np.zeros_like(time)
+    with pytest.raises(measure.MeasureError):
+        measure.decisions(time, zeros, zeros, zeros, zeros, VDD)
+
+
+def reset_record(edges, rise_ns=2.0, dip=False, falls_at=None):
+    """RST_N rises at 1 us, the clock starts 100 ns later, INT_RST falls 3 ns after edge falls_at."""
+    period = PERIOD
+    time = np.linspace(0, 1.1e-6 + (edges + 2) * period, 200001)
+    cycle = (time - 1.1e-6) / period
+    ramp = rise_ns * 1e-9 / period
+    clk = np.where(cycle < 0, 0.0, VDD * np.clip(np.minimum((cycle % 1.0) / ramp,
+                                                            (0.5 + ramp - cycle % 1.0) / ramp), 0, 1))
+    rst_n = np.where(time > 1e-6, VDD, 0.0)
+    fall = 1.1e-6 + ((falls_at or edges) - 1) * period + rise_ns * 0.5e-9 + 3e-9
+    int_rst = np.where(time < fall, VDD, 0.0)
+    if dip:
+        int_rst[(time > 0.5e-6) & (time < 0.6e-6)] = 0.0
+    return time, clk, rst_n, int_rst
+
+
+@pytest.mark.parametrize("rise_ns", [2.0, 20.0])
+def test_reset_clocks_counts_edges(rise_ns):
+    time, clk, rst_n, int_rst = reset_record(12, rise_ns=rise_ns)
+    assert measure.reset_clocks(time, clk, rst_n, int_rst, VDD, settled=0.2e-6) == 12
+    time, clk, rst_n, int_rst = reset_record(12, rise_ns=rise_ns, falls_at=8)
+    assert measure.reset_clocks(time, clk, rst_n, int_rst, VDD, settled=0.2e-6) == 8
+
+
+def test_reset_clocks_fails_on_low_int_rst_in_reset():
+    time, clk, rst_n, int_rst = reset_record(12, dip=True)
+    with pytest.raises(measure.MeasureError):
+        measure.reset_clocks(time, clk, rst_n, int_rst, VDD, settled=0.2e-6)
+
+
+def test_reset_clocks_fails_without_fall():
+    time, clk, rst_n, _ = reset_record(12)
+    with pytest.raises(measure.MeasureError):
+        measure.reset_clocks(time, clk, rst_n, np.full_like(time, VDD), VDD, settled=0.2e-6)
 
 
 # WAVEFORM FILES
