@@ -1,13 +1,19 @@
 PYTHON ?= python3
+IVERILOG ?= iverilog
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all coder test pytest signoff pending clean
+.PHONY: all coder logic test pytest signoff pending clean
 
 all: test
 
+# co-simulation image of the logic, which every deck with dm_logic loads
+build/dm_ctrl.vvp: rtl/dm_ctrl.sv
+	@mkdir -p build
+	$(IVERILOG) -g2012 -o $@ rtl/dm_ctrl.sv
+
 # whole coder at typical, printing every figure
-coder:
+coder: build/dm_ctrl.vvp
 	signoff sim signoff/coder.toml sine --corner tt
 	signoff sim signoff/coder.toml idle --corner tt
 
@@ -16,7 +22,10 @@ test: pytest pending signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+logic:
+	tb/run_logic.sh
+
+signoff: build/dm_ctrl.vvp
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
