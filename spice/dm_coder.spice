@@ -1,3 +1,5 @@
+.include dm_ctrl_cosim.inc
+
 .subckt dm_coder VDD VSS CLK RST_N INP INN VREFP VREFN VCM VCMI IBIAS_OTA IBIAS_CMP TEST_EN TEST_BIT
 + BIT
 

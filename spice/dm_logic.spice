@@ -1,33 +1,34 @@
 .subckt dm_logic VDD VSS CLK RST_N CMP PH2 TEST_EN TEST_BIT BIT SEL_M2 INT_RST
 
-* BIT SELECT
-* The latch is transparent while PH2 is low, so SEL_M2 holds through the
-* transfer and follows CMP from the strobe onwards.
-XMUX sel_d CMP TEST_BIT TEST_EN VDD VSS sg13g2_mux2_1   $ one latch input
-XLAT SEL_M2 sel_d PH2 RST_N VDD VSS sg13g2_dllrq_1      $ two NAND2 inputs, a flop and 30 fF of wiring
+* INPUT BRIDGES
+* One threshold at mid-supply, so a slow edge reaches the RTL as a single transition and never
+* as 0 to x to 1, which Icarus would take as two rising edges.
+.model dm_logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=0.3n fall_delay=0.3n)
+AIN [CLK RST_N CMP PH2 TEST_EN TEST_BIT] [clk_d rst_n_d cmp_d ph2_d test_en_d test_bit_d] dm_logic_in
 
-* OUTPUT BIT
-XBITREG BIT CLK SEL_M2 RST_N VDD VSS sg13g2_dfrbpq_1    $ 50 fF pin load
+* RTL
+* The model dm_ctrl_rtl is in dm_ctrl_cosim.inc, which every deck includes.
+ARTL [clk_d rst_n_d cmp_d ph2_d test_en_d test_bit_d] [bit_d sel_m2_d int_rst_d] dm_ctrl_rtl
 
-* RESET COUNTER
-* A four-bit ripple counter clocked by CLK while hold is high. hold is meant
-* to fall at a count of 12 (1100) and gate the clock off until the next reset.
-* In the whole coder it fell after 8 edges, most likely a decode glitch at the
-* 7-to-8 carry (doc/failures.rst), so this counter must still be mended.
-XCG count_clk CLK hold VDD VSS sg13g2_and2_1            $ minimum size
-XC0 count0 count_clk next0 RST_N VDD VSS sg13g2_dfrbpq_1
-XI0 next0 count0 VDD VSS sg13g2_inv_1                   $ toggles bit 0, clocks bit 1
-XC1 count1 next0 next1 RST_N VDD VSS sg13g2_dfrbpq_1
-XI1 next1 count1 VDD VSS sg13g2_inv_1
-XC2 count2 next1 next2 RST_N VDD VSS sg13g2_dfrbpq_1
-XI2 next2 count2 VDD VSS sg13g2_inv_1
-XC3 count3 next2 next3 RST_N VDD VSS sg13g2_dfrbpq_1
-XI3 next3 count3 VDD VSS sg13g2_inv_1
-XDN hold count3 count2 VDD VSS sg13g2_nand2_1          $ low at twelve
-XRO INT_RST hold VDD VSS sg13g2_buf_4                   $ 100 fF of switch gates
+* OUTPUT BRIDGES AND BUFFERS
+* Each bridge drives one kit buffer's input only.
+.model dm_logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=0.5n t_fall=0.5n)
+AOUT [bit_d sel_m2_d int_rst_d] [bit_a sel_m2_a int_rst_a] dm_logic_out
+XBB BIT bit_a VDD VSS sg13g2_buf_2                     $ output pin
+XBS SEL_M2 sel_m2_a VDD VSS sg13g2_buf_2               $ two NAND2 inputs and 30 fF of wiring
+XBR INT_RST int_rst_a VDD VSS sg13g2_buf_4             $ 100 fF of switch gates
+
+* INPUT LOADS
+* Pin capacitance of the cells that the RTL maps to, from the kit's typical Liberty.
+XLCK CLK VSS cparasitic c=17f                           $ six flip-flop clocks
+XLRN RST_N VSS cparasitic c=36f                         $ six flip-flop resets, a latch and a gate
+XLCM CMP VSS cparasitic c=3f                            $ one mux input
+XLP2 PH2 VSS cparasitic c=2f                            $ latch enable
+XLTE TEST_EN VSS cparasitic c=5f                        $ mux select
+XLTB TEST_BIT VSS cparasitic c=3f                       $ one mux input
 
 * WIRING
-XW1 count_clk VSS cparasitic c=5f
-XW2 hold VSS cparasitic c=5f
+XW1 CLK VSS cparasitic c=5f
+XW2 int_rst_a VSS cparasitic c=5f
 
 .ends dm_logic
