@@ -7,7 +7,8 @@
 AIN [CLK RST_N CMP PH2 TEST_EN TEST_BIT] [clk_d rst_n_d cmp_d ph2_d test_en_d test_bit_d] dm_logic_in
 
 * RTL
-* The model dm_ctrl_rtl is in dm_ctrl_cosim.inc, which every deck includes.
+* The model dm_ctrl_rtl is in dm_ctrl_cosim.inc, which dm_coder.spice includes. A deck of
+* dm_logic alone includes it itself.
 ARTL [clk_d rst_n_d cmp_d ph2_d test_en_d test_bit_d] [bit_d sel_m2_d int_rst_d] dm_ctrl_rtl
 
 * OUTPUT BRIDGES AND BUFFERS
