@@ -1,6 +1,7 @@
 PYTHON ?= python3
+IVERILOG ?= iverilog
 CORNER ?= tt
-BENCHES := step linearity ota idle ramp sine comparator clockgen
+BENCHES := step linearity ota idle ramp sine comparator clockgen logic
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -8,13 +9,18 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: test
 
+# co-simulation image of the logic, which every deck with dm_logic loads
+build/dm_ctrl.vvp: rtl/dm_ctrl.sv
+	@mkdir -p build
+	$(IVERILOG) -g2012 -o $@ rtl/dm_ctrl.sv
+
 # whole coder at typical, printing every figure
-coder:
+coder: build/dm_ctrl.vvp
 	signoff sim signoff/coder.toml sine --corner tt
 	signoff sim signoff/coder.toml idle --corner tt
 
 # one bench at one corner, for example make step CORNER=ss_cold
-$(BENCHES):
+$(BENCHES): build/dm_ctrl.vvp
 	signoff sim signoff/coder.toml $@ --corner $(CORNER)
 
 test: pytest pending signoff
@@ -22,7 +28,7 @@ test: pytest pending signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: build/dm_ctrl.vvp
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
