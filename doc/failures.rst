@@ -61,11 +61,23 @@ Clock generator and logic
 - The synchronous reset counter took 308 transistors, half of the coder's, so it was replaced by a
   four-bit ripple counter whose clock is gated by the count-of-12 decode. In the whole coder at
   tt (step bench of CI on commit 5c62333) INT_RST then fell after 8 clock edges instead of 12,
-  while the dm_logic bench counted 12. The decode is the suspect, because it is not glitch-free
-  if the top bit rises at the 7-to-8 carry while the falling Q of bit 2 is still above the NAND's
-  threshold, and a glitch on the gated clock would add counts. The inner nodes were not saved, so
-  this is not shown yet, and it is not fixed yet. The fix is to take INT_RST from a
-  flop, as the first design did, and to decode on the clock edge rather than through the ripple.
+  while the kit-cell dm_logic bench counted 12. The decode was not glitch-free at the 7-to-8
+  carry. The fix is the logic as RTL (rtl/dm_ctrl.sv) with a synchronous counter and INT_RST
+  taken from a flip-flop, so no decode reaches it.
+
+Logic in co-simulation
+----------------------
+
+- Without a timescale in the RTL, Icarus under ngspice's d_cosim ran no always block at all, and
+  only continuous assignments moved. rtl/dm_ctrl.sv now carries one.
+- With RST_N low from power-up and the clock stopped, an asynchronous reset taken straight from
+  the pin never fired in d_cosim, because the inputs are set before any process waits. INT_RST
+  went unknown at release. The registers now take their reset from an always_comb copy of the
+  pin, whose first evaluation at time zero is an edge that they see. The Icarus reset test runs
+  this sequence and fails on any unknown output.
+- signoff replaces $ROOT in a deck and in the files the deck includes, but not in a listed cell's
+  own file, so the d_cosim model card in dm_logic.spice could not find the compiled image. The
+  card now stands in spice/dm_ctrl_cosim.inc, which dm_coder.spice includes.
 
 Simulation
 ----------
