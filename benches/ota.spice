@@ -21,7 +21,11 @@ RPH1B ph1bs ph1b 1k
 RPH2 ph2s ph2 1k
 RPH2B ph2bs ph2b 1k
 
-XOTA vdd vss inp inn outp outn vcm ibias ph1 ph1b ph2 ph2b ota
+* RESET, HELD INACTIVE
+VRST rsts 0 0
+RRST rsts rst 1k
+
+XOTA vdd vss inp inn outp outn vcm ibias ph1 ph1b ph2 ph2b rst ota
 
 * LOOP BREAK AT THE OUTPUTS
 * Tian's double injection: VT carries the voltage injection and IT the current injection, one at a time.
@@ -81,6 +85,14 @@ RBSN bsn vcm 1e12
 * OUTPUT WIRING
 XWP lp vss cparasitic c=50f
 XWN ln vss cparasitic c=50f
+
+* INTEGRATOR RESET SWITCHES, OPEN
+XRON lp vss ln vss sg13_lv_nmos w=2u l=0.13u
+XROP lp vdd ln vdd sg13_lv_pmos w=4u l=0.13u
+XRPN lp vss vcm vss sg13_lv_nmos w=20u l=0.13u ng=2
+XRPP lp vdd vcm vdd sg13_lv_pmos w=40u l=0.13u ng=4
+XRNN ln vss vcm vss sg13_lv_nmos w=20u l=0.13u ng=2
+XRNP ln vdd vcm vdd sg13_lv_pmos w=40u l=0.13u ng=4
 
 * DC OPERATING POINT
 * The virtual grounds follow the outputs through 1e12 H, shifted so that the outputs sit at VCM + vd/2 and

@@ -4,7 +4,7 @@
 + INT_RST
 
 * OTA AND INTEGRATING CAPACITORS
-XOTA VDD VSS VGP VGN OUTP OUTN VCM IBIAS PH1 PH1B PH2 PH2B ota
+XOTA VDD VSS VGP VGN OUTP OUTN VCM IBIAS PH1 PH1B PH2 PH2B RSTD ota
 
 * C_I = 12.25 Cu / 2 mV = 59.9 pF a side: seven 75 um squares and one 21.8 um trim
 * top plates on the virtual grounds so the bottom-plate parasitic loads the output
@@ -70,14 +70,24 @@ XBM4N M2BN PH2M VREFP VSS sg13_lv_nmos w=2u l=0.13u
 XBM4P M2BN PH2MB VREFP VDD sg13_lv_pmos w=4u l=0.13u
 
 * RESET
-* The virtual grounds are tied to VCMI by INT_RST itself and the output short follows through a
-* delay cell, so the VCMI switches open first and each C_I leaves reset holding VCM - VCMI.
-XRV1 VGP INT_RST VCMI VSS sg13_lv_nmos w=2u l=0.13u
+* INT_RST ties the virtual grounds to VCMI itself. The outputs' ties to VCM, their short and the
+* CMFB preset in the OTA follow through two delay cells (about 1 ns at tt), so the VCMI switches are
+* open before the outputs are released and each C_I leaves reset holding VCM - VCMI.
+XRV1 VGP INT_RST VCMI VSS sg13_lv_nmos w=2u l=0.13u       ; carries each reset clock's parcel charge
 XRV2 VGN INT_RST VCMI VSS sg13_lv_nmos w=2u l=0.13u
-XRD1 RSTD INT_RST VDD VSS sg13g2_dlygate4sd3_1
-XRD2 RSTDB RSTD VDD VSS sg13g2_inv_1
+XRD1 RSTM INT_RST VDD VSS sg13g2_dlygate4sd3_1             ; about 0.5 ns each at tt
+XRD2 RSTD RSTM VDD VSS sg13g2_dlygate4sd3_1
+XRD3 RSTDB RSTD VDD VSS sg13g2_inv_2                        ; drives 80 um of PMOS gate
 XRON OUTP RSTD OUTN VSS sg13_lv_nmos w=2u l=0.13u
 XROP OUTP RSTDB OUTN VDD sg13_lv_pmos w=4u l=0.13u
+
+* The OTA's sinks, held at V(NB), do not exactly balance its loads, and its output current flows
+* through these ties. At ss_cold a mid-supply gate weakly conducts, so they are wide enough to keep
+* the outputs within 1 mV of VCM there.
+XRPN OUTP RSTD VCM VSS sg13_lv_nmos w=20u l=0.13u ng=2
+XRPP OUTP RSTDB VCM VDD sg13_lv_pmos w=40u l=0.13u ng=4
+XRNN OUTN RSTD VCM VSS sg13_lv_nmos w=20u l=0.13u ng=2
+XRNP OUTN RSTDB VCM VDD sg13_lv_pmos w=40u l=0.13u ng=4
 
 * WIRING
 XWVP VGP VSS cparasitic c=20f
@@ -87,4 +97,6 @@ XWON OUTN VSS cparasitic c=50f
 XWGM PH2M VSS cparasitic c=10f
 XWGB PH2MB VSS cparasitic c=10f
 XWGE PH2EM VSS cparasitic c=10f
+XWRD RSTD VSS cparasitic c=20f
+XWRB RSTDB VSS cparasitic c=20f
 .ends integrator

@@ -1,4 +1,4 @@
-.subckt ota VDD VSS INP INN OUTP OUTN VCM IBIAS PH1 PH1B PH2 PH2B
+.subckt ota VDD VSS INP INN OUTP OUTN VCM IBIAS PH1 PH1B PH2 PH2B RST
 
 * BIAS
 * The IBIAS diode is stacked on a cascode replica, so the mirrors below copy it at equal drain voltage.
@@ -71,6 +71,12 @@ XS4N NB PH2 CRBN VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * CMC has no other DC path. This off device starts it near NB and leaks far less than the refresh supplies.
 XMLK CMC VSS NB VSS sg13_lv_nmos w=0.15u l=10u
+
+* CMFB PRESET
+* RST holds CMC at NB while the integrator ties the outputs to VCM, so both Cs hold VCM - V(NB).
+* Cr needs no switch of its own, because PH2 connects its plates to VCM and NB and PH1 to the held
+* outputs and CMC, whether the clock runs or not.
+XRCM CMC RST NB VSS sg13_lv_nmos w=0.5u l=0.13u           ; small for low injection into CMC
 
 * WIRE LOADS
 XW1 OUTP VSS cparasitic c=5f
