@@ -187,15 +187,15 @@ def decisions(time, phc, preamp, cmp, int_rst, vdd):
     """Count the comparator decisions that disagree with the preamplifier's sign at the strobe.
 
     Each rising PHC edge is a decision. CMP must be high where the preamplifier output is
-    positive (y above x) and low where it is negative. Strobes while INT_RST is high are not
-    counted. Returns the wrong count, the count of decisions and the smallest |preamp| seen.
+    positive (y above x) and low where it is negative. Strobes before INT_RST's last fall, in
+    power-up and reset, are not counted. Returns the wrong count, the count of decisions and
+    the smallest |preamp| seen.
     """
+    released = crossings(time, int_rst, vdd / 2, rising=False)
+    if len(released) == 0:
+        raise MeasureError("INT_RST never falls")
     strobes = crossings(time, phc, vdd / 2, rising=True)
-    strobes = strobes[strobes + DECISION_DELAY <= time[-1]]
-    if len(strobes) == 0:
-        raise MeasureError("no strobe in the record")
-    resetting = logic_level(sample(time, int_rst, strobes), vdd) == 1
-    strobes = strobes[~resetting]
+    strobes = strobes[(strobes > released[-1]) & (strobes + DECISION_DELAY <= time[-1])]
     if len(strobes) < 2:
         raise MeasureError("fewer than two strobes after reset")
     sign = sample(time, preamp, strobes) > 0
@@ -303,7 +303,7 @@ def loop_samples(table, vdd):
     return instants, period, start, y, x
 
 
-def bench_idle(table, vdd):
+def idle_loop(table, vdd):
     instants, period, start, y, x = loop_samples(table, vdd)
     time = table["time"]
     out_cm = sample(time, table["out_cm"], instants)
@@ -313,13 +313,15 @@ def bench_idle(table, vdd):
     clocks = startup_clocks(y, x, out_cm, vcm, vg_cm, vcmi, start)
     bits = logic_level(sample(time, table["bit"], instants), vdd)
     theta = theta_from_double_ones(bits[start + clocks:])
-    figures = {"startup_clocks": clocks, "theta_pct": theta * 100,
-               "idle_clocks": len(bits) - start - clocks}
+    return {"startup_clocks": clocks, "theta_pct": theta * 100,
+            "idle_clocks": len(bits) - start - clocks}
+
+
+def idle_reset(table, vdd):
+    time = table["time"]
     settled = time[np.argmax(table["vsup"] >= 0.99 * vdd)]
-    figures["int_rst_clocks"] = reset_clocks(time, table["clk"], table["rst_n"],
-                                             table["int_rst"], vdd, settled)
-    figures.update(decision_figures(table, vdd))
-    return figures
+    return {"int_rst_clocks": reset_clocks(time, table["clk"], table["rst_n"],
+                                           table["int_rst"], vdd, settled)}
 
 
 def bench_tracking(table, vdd, first, last):
@@ -333,29 +335,39 @@ def bench_tracking(table, vdd, first, last):
 
 
 def bench_ramp(table, vdd):
-    figures = bench_tracking(table, vdd, 20, 200)[0]
-    figures.update(decision_figures(table, vdd))
-    return figures
+    return bench_tracking(table, vdd, 20, 200)[0]
 
 
 def bench_sine(table, vdd):
     figures, instants = bench_tracking(table, vdd, 20, 320)
     figures["power_uw"] = supply_power(table, instants[20], instants[320 - 1]) * 1e6
-    figures.update(decision_figures(table, vdd))
     return figures
 
 
 LOOP = ["phc", "preamp", "cmp", "int_rst"]
 
-
+# Each bench's figures come in independent parts, so that one figure that can't be measured
+# leaves the others standing. Its row then fails for want of a value.
 BENCHES = {
-    "step": (bench_step, ["clk", "y", "sel", "int_rst"]),
-    "linearity": (bench_linearity, ["clk", "y", "sel", "int_rst", "vref"]),
-    "idle": (bench_idle, ["clk", "y", "x", "bit", "rst_n", "out_cm", "vg_cm", "vcm", "vcmi",
-                          "vsup"] + LOOP),
-    "ramp": (bench_ramp, ["clk", "y", "x"] + LOOP),
-    "sine": (bench_sine, ["clk", "y", "x", "vsup", "isup", "irefp", "irefn", "icm", "icmi"] + LOOP),
+    "step": ([bench_step], ["clk", "y", "sel", "int_rst"]),
+    "linearity": ([bench_linearity], ["clk", "y", "sel", "int_rst", "vref"]),
+    "idle": ([idle_loop, idle_reset, decision_figures],
+             ["clk", "y", "x", "bit", "rst_n", "out_cm", "vg_cm", "vcm", "vcmi", "vsup"] + LOOP),
+    "ramp": ([bench_ramp, decision_figures], ["clk", "y", "x"] + LOOP),
+    "sine": ([bench_sine, decision_figures],
+             ["clk", "y", "x", "vsup", "isup", "irefp", "irefn", "icm", "icmi"] + LOOP),
 }
+
+
+def measure_bench(parts, table, vdd):
+    """Figures of every part that can be measured, and the errors of those that can't."""
+    figures, errors = {}, []
+    for part in parts:
+        try:
+            figures.update(part(table, vdd))
+        except MeasureError as error:
+            errors.append(f"{part.__name__}: {error}")
+    return figures, errors
 
 
 def main(argv=None):
@@ -370,16 +382,18 @@ def main(argv=None):
             print("measure: no supply given (--vdd or SIGNOFF_VDD)", file=sys.stderr)
             return 1
         vdd = float(os.environ["SIGNOFF_VDD"])
-    function, columns = BENCHES[arguments.bench]
+    parts, columns = BENCHES[arguments.bench]
     try:
         table = read_table(os.path.join(arguments.dir, arguments.bench + ".dat"), columns)
-        figures = function(table, vdd)
     except MeasureError as error:
         print(f"measure {arguments.bench}: {error}", file=sys.stderr)
         return 1
+    figures, errors = measure_bench(parts, table, vdd)
+    for error in errors:
+        print(f"measure {arguments.bench}: {error}", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    return 0
+    return 0 if figures else 1
 
 
 if __name__ == "__main__":

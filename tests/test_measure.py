@@ -269,7 +269,8 @@ def test_idle_bench_end_to_end():
     table["vsup"] = np.full(n, VDD)
     table.update(strobed(table["time"], table["int_rst"], lambda k: (-1) ** k * 1e-3,
                          lambda k: k % 2 == 0))
-    figures = measure.bench_idle(table, VDD)
+    figures, errors = measure.measure_bench(measure.BENCHES["idle"][0], table, VDD)
+    assert errors == []
     assert figures["startup_clocks"] == 9
     assert figures["theta_pct"] == pytest.approx(100 * theta, rel=0.08)
     assert figures["int_rst_clocks"] == 2
@@ -293,7 +294,7 @@ def strobed(time, int_rst, preamp_of, high_of, points=40):
     return {"phc": phc, "preamp": preamp, "cmp": cmp}
 
 
-def decision_record(clocks, preamp_of, high_of, reset_until=0.0):
+def decision_record(clocks, preamp_of, high_of, reset_until=0.2):
     time = np.linspace(0, clocks * PERIOD, clocks * 400 + 1)
     int_rst = np.where(time < reset_until * PERIOD, VDD, 0.0)
     table = strobed(time, int_rst, preamp_of, high_of)
@@ -366,6 +367,25 @@ def test_reset_clocks_fails_without_fall():
     time, clk, rst_n, _ = reset_record(12)
     with pytest.raises(measure.MeasureError):
         measure.reset_clocks(time, clk, rst_n, np.full_like(time, VDD), VDD, settled=0.2e-6)
+
+
+def test_unsettled_idle_keeps_other_figures():
+    # a loop that never settles loses its start-up and theta, but not its decisions and reset
+    n = 8001
+    time = np.linspace(0, 40 * PERIOD, n)
+    cycle = time / PERIOD
+    table = {"time": time, "clk": np.where(cycle % 1.0 < 0.5, VDD, 0.0),
+             "rst_n": np.where(time > 0.6 * PERIOD, VDD, 0.0),
+             "int_rst": np.where(time < 2.75 * PERIOD, VDD, 0.0),
+             "y": np.full(n, 0.1), "x": np.zeros(n), "bit": np.zeros(n),
+             "out_cm": np.full(n, 0.6), "vg_cm": np.full(n, 0.3), "vcm": np.full(n, 0.6),
+             "vcmi": np.full(n, 0.3), "vsup": np.full(n, VDD)}
+    table.update(strobed(time, table["int_rst"], lambda k: 1e-3, lambda k: True))
+    figures, errors = measure.measure_bench(measure.BENCHES["idle"][0], table, VDD)
+    assert len(errors) == 1 and "not settled" in errors[0]
+    assert "startup_clocks" not in figures and "theta_pct" not in figures
+    assert figures["int_rst_clocks"] == 2
+    assert figures["wrong_decisions"] == 0
 
 
 # WAVEFORM FILES
