@@ -10,6 +10,7 @@ SIGMA = 2.0e-3          # nominal mean step, V differential
 CM_TOLERANCE = 10e-3    # common-mode settling band, V
 TRACK_BAND = 2.5        # tracking band for start-up, in units of SIGMA
 REFERENCE = 0.250       # nominal VREFP - VREFN, V
+SWING = 0.45            # specified input and output range, V differential
 DECISION_DELAY = 100e-9 # CMP is read this long after the strobe, s
 
 
@@ -334,6 +335,34 @@ def bench_tracking(table, vdd, first, last):
     return {"track_error_sigma": tracking_error(y, x, first, last), "track_clocks": last - first}, instants
 
 
+def recovery_clocks(y, x, swing):
+    """Clocks from the input's return within the swing, after its peak, until the loop tracks
+    within TRACK_BAND sigma for the rest of the record. Also returns the largest |y|."""
+    y, x = np.asarray(y), np.asarray(x)
+    peak = int(np.argmax(np.abs(x)))
+    if abs(x[peak]) <= swing:
+        raise MeasureError("the input never leaves the swing")
+    inside = np.nonzero(np.abs(x[peak:]) <= swing)[0]
+    if len(inside) == 0:
+        raise MeasureError("the input does not return within the swing")
+    back = peak + int(inside[0])
+    good = np.abs(y - x) <= TRACK_BAND * SIGMA
+    if not good[-1]:
+        raise MeasureError("the loop has not recovered by the end of the record")
+    bad = np.nonzero(~good[back:])[0]
+    return (0 if len(bad) == 0 else int(bad[-1] + 1)), float(np.max(np.abs(y)))
+
+
+def bench_overload(table, vdd):
+    instants, period = clock_instants(table, vdd)
+    begin = after_reset(table, instants, vdd)
+    instants = instants[begin:]
+    y = sample(table["time"], table["y"], instants)
+    x = sample(table["time"], table["x"], instants)
+    clocks, clip = recovery_clocks(y, x, SWING)
+    return {"recovery_clocks": clocks, "clip_v": clip}
+
+
 def bench_ramp(table, vdd):
     return bench_tracking(table, vdd, 20, 200)[0]
 
@@ -354,6 +383,7 @@ BENCHES = {
     "idle": ([idle_loop, idle_reset, decision_figures],
              ["clk", "y", "x", "bit", "rst_n", "out_cm", "vg_cm", "vcm", "vcmi", "vsup"] + LOOP),
     "ramp": ([bench_ramp, decision_figures], ["clk", "y", "x"] + LOOP),
+    "overload": ([bench_overload, decision_figures], ["clk", "y", "x"] + LOOP),
     "sine": ([bench_sine, decision_figures],
              ["clk", "y", "x", "vsup", "isup", "irefp", "irefn", "icm", "icmi"] + LOOP),
 }

@@ -277,6 +277,26 @@ def test_idle_bench_end_to_end():
     assert figures["wrong_decisions"] == 0
 
 
+# OVERLOAD
+
+def test_recovery_clocks_known_answer():
+    x = np.concatenate([np.linspace(0, 0.6, 50), np.linspace(0.6, 0.0, 50), np.zeros(40)])
+    y = np.minimum(x, 0.5)
+    y[60:75] = 0.5                      # clipped for 15 clocks past the input's return
+    back = int(np.nonzero(x[49:] <= 0.45)[0][0]) + 49
+    clocks, clip = measure.recovery_clocks(y, x, 0.45)
+    assert clocks == 75 - back
+    assert clip == pytest.approx(0.5)
+
+
+def test_recovery_clocks_failures():
+    x = np.concatenate([np.linspace(0, 0.6, 50), np.linspace(0.6, 0.0, 50)])
+    with pytest.raises(measure.MeasureError):
+        measure.recovery_clocks(np.full_like(x, 0.5), x, 0.45)
+    with pytest.raises(measure.MeasureError):
+        measure.recovery_clocks(x, x * 0.7, 0.45)
+
+
 # DECISIONS AND RESET COUNT
 
 def strobed(time, int_rst, preamp_of, high_of, points=40):
