@@ -189,14 +189,15 @@ def decisions(time, phc, preamp, cmp, int_rst, vdd):
 
     Each rising PHC edge is a decision. CMP must be high where the preamplifier output is
     positive (y above x) and low where it is negative. Strobes before INT_RST's last fall, in
-    power-up and reset, are not counted. Returns the wrong count, the count of decisions and
-    the smallest |preamp| seen.
+    power-up and reset, are not counted, nor is the first one after it: the reset leaves y at
+    zero with the input at zero, a tie by construction. Returns the wrong count, the count of
+    decisions and the smallest |preamp| seen.
     """
     released = crossings(time, int_rst, vdd / 2, rising=False)
     if len(released) == 0:
         raise MeasureError("INT_RST never falls")
     strobes = crossings(time, phc, vdd / 2, rising=True)
-    strobes = strobes[(strobes > released[-1]) & (strobes + DECISION_DELAY <= time[-1])]
+    strobes = strobes[(strobes > released[-1]) & (strobes + DECISION_DELAY <= time[-1])][1:]
     if len(strobes) < 2:
         raise MeasureError("fewer than two strobes after reset")
     sign = sample(time, preamp, strobes) > 0

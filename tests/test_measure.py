@@ -324,26 +324,29 @@ def decision_record(clocks, preamp_of, high_of, reset_until=0.2):
 def test_decisions_all_right():
     record_ = decision_record(20, lambda k: (-1) ** k * 2e-3, lambda k: k % 2 == 0)
     wrong, count, margin = measure.decisions(*record_, VDD)
-    assert (wrong, count) == (0, 20)
+    assert (wrong, count) == (0, 19)
     assert margin == pytest.approx(2e-3)
 
 
 def test_decisions_swapped_sign_all_wrong():
     record_ = decision_record(20, lambda k: (-1) ** k * 2e-3, lambda k: k % 2 == 1)
-    assert measure.decisions(*record_, VDD)[:2] == (20, 20)
+    assert measure.decisions(*record_, VDD)[:2] == (19, 19)
 
 
 def test_decisions_one_flip_counted_and_margin_is_smallest():
     record_ = decision_record(20, lambda k: 5e-6 if k == 7 else -1e-3, lambda k: False)
     wrong, count, margin = measure.decisions(*record_, VDD)
-    assert (wrong, count) == (1, 20)
+    assert (wrong, count) == (1, 19)
     assert margin == pytest.approx(5e-6)
 
 
 def test_decisions_skip_reset():
-    # clocks 0 to 4 are wrong but INT_RST is high at their strobes
-    record_ = decision_record(20, lambda k: 1e-3, lambda k: k >= 5, reset_until=5.0)
-    assert measure.decisions(*record_, VDD)[:2] == (0, 15)
+    # clocks 0 to 4 are wrong but INT_RST is high at their strobes, and clock 5 is the tie
+    # that the reset leaves
+    record_ = decision_record(20, lambda k: 1e-3, lambda k: k >= 6, reset_until=5.0)
+    assert measure.decisions(*record_, VDD)[:2] == (0, 14)
+    record_ = decision_record(20, lambda k: 1e-3, lambda k: k >= 7, reset_until=5.0)
+    assert measure.decisions(*record_, VDD)[:2] == (1, 14)
 
 
 def test_decisions_need_strobes():
