@@ -3,10 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements
 and the plan. They worked cases through it by hand and with small loop models, and ran no circuit
-simulation. A second review of the plan added cases S1 to S3. Every finding below changed the plan, and the
-last column says which test or run covers it and which part is still to come. Every
-whole-circuit row named below is written and run in CI, but ngspice does not finish those runs
-yet (doc/failures.rst), so the cases they cover are open until it does.
+simulation. A second review of the plan added cases S1 to S3, and a review of the first circuit, which ran
+it block by block and whole, added R1 to R8. Every finding below changed the design, and the last
+column says which test or run covers it and which part is still to come.
 
 .. list-table::
    :header-rows: 1
@@ -31,9 +30,12 @@ yet (doc/failures.rst), so the cases they cover are open until it does.
      - A differential short at reset leaves the virtual grounds at VCM, 180 mV beyond the PMOS
        pair's headroom at ss_cold, and they recover at about 1% a clock.
      - blocks startup
-     - INT_RST ties both virtual grounds to VCMI and shorts OUTP to OUTN. The VCMI switches
-       open first, because the short is released through a delay cell.
-     - startup row of the idle bench, whose figure includes the virtual-ground common mode.
+     - INT_RST ties both virtual grounds to VCMI, ties both outputs to VCM and presets the
+       CMFB (R3). The VCMI switches open first, because the other switches are released
+       through two delay cells.
+     - startup row of the idle bench, whose figure includes the virtual-ground common mode:
+       12, 13 and 0 clocks at tt, ss_cold and ff_hot in an idle run outside CI (commit
+       b3b2960). Covered now.
    * - D3
      - Comparator noise was under-budgeted six times. At 150 uV rms about 4 of every 49 idle
        decisions flip.
@@ -84,9 +86,10 @@ yet (doc/failures.rst), so the cases they cover are open until it does.
      - INT_RST is held for 12 clocks after RST_N rises, not the four of the first plan. Every
        whole-circuit bench keeps the clock stopped through reset and starts it 100 ns after
        release.
-     - startup row of the idle bench at every corner, open while its runs stall. The reset_clocks
-       row holds the count at 12. The ripple counter counted only 8 in the whole coder at tt
-       (doc/failures.rst), so this case is open until the counter is mended.
+     - startup row of the idle bench at every corner, and the reset_clocks row, which counts
+       the clocks of INT_RST on the whole coder in the idle bench. Both met at all three
+       corners in an idle run outside CI (commit b3b2960): 12 clocks of INT_RST and start-up
+       within 13 clocks. Covered now.
    * - S3
      - Step size and step linearity are bound to the extracted netlist, but only one row was
        planned on the extracted core, so an extracted linearity miss would pass unseen.
@@ -95,3 +98,59 @@ yet (doc/failures.rst), so the cases they cover are open until it does.
        comparison on the extracted integrator at every corner, and fail where the extraction is
        absent.
      - Waits for the drawn core. It is an open item in the pending list.
+   * - R1
+     - Kit flip-flops at transistor level stalled ngspice ('Timestep too small') and made the
+       step deck cost 16.6 CPU-s a clock at tt.
+     - blocks every whole-coder row
+     - The logic is rtl/dm_ctrl.sv, run in every whole-coder deck by ngspice's d_cosim with
+       Icarus, each output through a kit buffer at transistor level.
+     - Every whole-coder transient of CI reaching its end at every corner and in every mismatch
+       sample. Covered now.
+   * - R2
+     - A time step that jumps the StrongARM's reset edge flips the SR latch, so a closed-loop
+       run decides wrong while it looks healthy. Open-loop step benches can't show it.
+     - false figures in every closed-loop row
+     - Tolerances are set on closed-loop runs, never on the step bench. trtol stays at 1, which
+       ngspice sets once XSPICE is present.
+     - The rows idle_decisions, ramp_decisions and sine_decisions count the decisions that
+       disagree with the preamplifier's sign at the strobe, zero at every corner. The first
+       strobe after reset is a tie by construction (y and the input both at zero) and is not
+       judged. Covered now.
+   * - R3
+     - The output common mode was not held during reset. C_I left reset 0.35 V off and the
+       virtual grounds took about 240 clocks to recover.
+     - blocks startup
+     - INT_RST also ties the outputs to VCM through wide transmission gates and holds the
+       CMFB's control node at its reference, and the OTA has a reset input for that.
+     - startup row at every corner, with the clock starting at release. Covered now.
+   * - R4
+     - The RTL's asynchronous reset never fired in d_cosim with RST_N low from power-up and
+       the clock stopped, so INT_RST sat at 0 V through reset.
+     - blocks startup, false logic rows
+     - The registers take their reset from an always_comb copy of RST_N, whose first
+       evaluation at time zero is an edge that they see.
+     - The Icarus reset test (logic_reset_unknowns), and the reset_clocks figure of the idle
+       bench, which fails if INT_RST is not high throughout reset. Covered now.
+   * - R5
+     - An adc bridge with an unknown band counts a slow clock edge twice.
+     - blocks reset_clocks
+     - in_low = in_high = vdd/2 from the corner, out_high = vdd.
+     - A 20 ns clock edge case in the Icarus reset test, and the reset_clocks row on the whole
+       coder. Covered now.
+   * - R6
+     - The CPU budget left out runs, and the whole coder costs more than the 3 CPU-s a clock
+       that was planned.
+     - CI over 30 minutes
+     - Each bench is as short as its figure allows. The cost a clock and CI's wall time are
+       given in the README.
+     - README, Simulation cost. Still over the budget, so still open.
+   * - R7
+     - The drawn core's LVS would meet the OTA's estimated wire loads.
+     - blocks the core's LVS
+     - A bare OTA for the core and a wrapper with the wire loads for the ota bench.
+     - Waits for the drawn core.
+   * - R8
+     - The flow's slack would leave the CMP to SEL_M2 path untimed.
+     - false flow rows
+     - PH2 declared as a clock, 4 ns from CMP and TEST_BIT to SEL_M2.
+     - Waits for the logic's flow. In the simulation view the path takes 1.8 ns at tt.

@@ -24,6 +24,22 @@ OTA
 - About 0.1 nA of gate leakage from the large sinks is the main DC current on the CMFB node, so the
   bench's DC path to that node must stay at or below about 100 MOhm.
 
+Integrator reset
+----------------
+
+- During reset the output common mode climbed from 0.3 to 0.95 V at tt, because the
+  switched-capacitor CMFB gets no clock while RST_N is low and is far slower than the OTA's
+  slewing into 120 pF. C_I left reset 0.35 V off and the virtual grounds took about 240 clocks to
+  return to VCMI. INT_RST now also ties both outputs to VCM and holds the CMFB's control node at
+  its reference, released after the VCMI switches through two delay cells.
+- The first output ties (2/4 um) were too weak at ss_cold. The OTA's sinks, held at their
+  reference, do not exactly balance its loads, and about 1 uA flowed through two mid-supply gates.
+  The outputs sat 14 mV above VCM and start-up took 36 clocks. Ties of 20/40 um keep them within
+  1 mV, and start-up takes 13 clocks.
+- At release the CMFB's control node moves from its reference to the OTA's own balance point,
+  about 1.3 mV at tt and 2.4 mV at ss_cold, which shows as a common-mode kick of up to 23 mV at
+  the outputs. The CMFB halves it every clock, so it is gone within two clocks.
+
 Comparator
 ----------
 
@@ -107,6 +123,12 @@ Simulation
 
 Benches
 -------
+
+- The first count of wrong decisions flagged one decision at ff_hot, with 0.69 uV at the
+  preamplifier. It was the first strobe after reset, where the reset short leaves y at zero and
+  the input sits at zero, so it is a tie by construction. That strobe is no longer judged.
+- An idle run whose loop did not settle gave no figure at all, because one error ended the
+  measurement. Each figure is now measured on its own, and a missing one fails only its row.
 
 - `.tran 1n` limits ngspice's largest step to 1 ns, so the whole coder took about 2,800 points a
   clock. The transient decks now give the largest step explicitly.
