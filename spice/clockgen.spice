@@ -9,8 +9,12 @@ XW2 clk_t VSS cparasitic c=5f
 * NON-OVERLAP LOOP
 * Each phase may start only after the other phase's complement output has
 * been high for the gap, so the gap includes the far driver's delay.
-XSEL1 p1_sel_n clk_t ready2 VDD VSS sg13g2_nand2_1      $ drives three small gates
-XSEL2 p2_sel_n clk_b ready1 VDD VSS sg13g2_nand2_1      $ drives three small gates
+* In every NAND below, the input that switches last goes to pin A, next to
+* the output, and the earlier one to pin B. The stack node then sits at VSS
+* when the timed edge arrives. In the other order it floated near VDD - Vth,
+* and whole-coder transients stopped on these edges with 'Timestep too small'.
+XSEL1 p1_sel_n ready2 clk_t VDD VSS sg13g2_nand2_1      $ drives three small gates
+XSEL2 p2_sel_n ready1 clk_b VDD VSS sg13g2_nand2_1      $ drives three small gates
 XGAP1 PH1B ready1 VDD VSS clockgen_delay rlen=88u cw=14u    $ 46 kOhm and 0.3 pF, gap 18 ns at tt
 XGAP2 PH2B ready2 VDD VSS clockgen_delay rlen=88u cw=14u    $ same as XGAP1
 XW3 ready1 VSS cparasitic c=5f
@@ -22,9 +26,9 @@ XW4 ready2 VSS cparasitic c=5f
 * high, so both rise through one pull-up.
 XLATE1 p1_sel_n p1_late_n VDD VSS clockgen_delay rlen=44u cw=8u  $ 23 kOhm and 0.1 pF, 4 ns
 XLATE2 p2_sel_n p2_late_n VDD VSS clockgen_delay rlen=44u cw=8u  $ same as XLATE1
-XPH1I ph1_i p1_sel_n p1_late_n VDD VSS sg13g2_nand2_1    $ drives one inv_4 and one inv_1
+XPH1I ph1_i p1_late_n p1_sel_n VDD VSS sg13g2_nand2_1    $ drives one inv_4 and one inv_1
 XPH1EI ph1e_i p1_sel_n VDD VDD VSS sg13g2_nand2_1        $ matches XPH1I
-XPH2I ph2_i p2_sel_n p2_late_n VDD VSS sg13g2_nand2_1    $ as XPH1I
+XPH2I ph2_i p2_late_n p2_sel_n VDD VSS sg13g2_nand2_1    $ as XPH1I
 XPH2EI ph2e_i p2_sel_n VDD VDD VSS sg13g2_nand2_1        $ as XPH1EI
 
 * OUTPUT DRIVERS

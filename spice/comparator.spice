@@ -76,9 +76,11 @@ XRMN midn clkb VSS VSS sg13_lv_nmos w=1u l=0.13u
 XWCK clkb VSS cparasitic c=5f
 
 * SR LATCH
+* The cross-coupled input goes to pin A, next to the output, as it switches
+* last in a flip. The set and reset inputs then hold the stack nodes at VSS.
 XISP setb latp VDD VSS sg13g2_inv_1
 XISN rstb latn VDD VSS sg13g2_inv_1
-XNQ CMP setb cmpb VDD VSS sg13g2_nand2_1
-XNQB cmpb rstb CMP VDD VSS sg13g2_nand2_1
+XNQ CMP cmpb setb VDD VSS sg13g2_nand2_1
+XNQB cmpb CMP rstb VDD VSS sg13g2_nand2_1
 
 .ends
