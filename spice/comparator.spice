@@ -75,6 +75,12 @@ XRMN midn clkb VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 XWCK clkb VSS cparasitic c=5f
 
+* The latch outputs carry 10 fF each, so that the simulator's step control sees
+* regeneration start before the SR latch flips. Without them a whole-coder
+* transient stopped in the regeneration. Decision time grows by 0.06 ns at tt.
+XCLP latp VSS cap_cmim w=2.6u l=2.6u
+XCLN latn VSS cap_cmim w=2.6u l=2.6u
+
 * SR LATCH
 * The cross-coupled input goes to pin A, next to the output, as it switches
 * last in a flip. The set and reset inputs then hold the stack nodes at VSS.
