@@ -36,6 +36,8 @@ XDUT vdd vss clk rst_n inp inn vrefp vrefn vcm vcmi ibias_ota ibias_cmp test_en 
 XBL bit_b bit vdd vss sg13g2_inv_1
 XBW bit vss cparasitic c=30f
 
-* Newton stalls at clock edges once the clock generator and the logic run together. chgtol a
-* hundred times tighter than the default makes the stalls rarer but does not end them.
-.option method=gear reltol=1e-3 chgtol=1e-16
+* Trapezoidal integration flipped the comparator's SR latch at every trtol tried, and a trtol above
+* 1 let a step jump the StrongARM's reset edge. ngspice forces trtol = 1 anyway once event-driven
+* devices are present. With reltol = 1e-3 a few idle decisions within 0.2 mV of zero at the
+* preamplifier output went against its sign.
+.option method=gear reltol=3e-4 trtol=1
