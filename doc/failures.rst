@@ -106,15 +106,27 @@ Simulation
   PSP103 model has no voltage limiting, Newton runs that node to -3.7e7 V until the junction
   current overflows. ngspice then retries from that failed iterate, so every smaller step is NaN
   too. Tighter tolerances (chgtol 1e-16, maxord 1) only moved the failure, at two to three times
-  the cost. The decks in CI still carry chgtol 1e-16 and still stall.
-- The cure found so far is cshunt = 1e-15, 1 fF from every node to ground, which caps the Newton
-  excursions. With chgtol 1e-16 it took the step deck at tt to its end at the same cost, and the
-  single flip-flop reproducer to 100 us. In a scratch copy of the project with cshunt added, the
-  step bench also ran to its end at ss_cold (1.992 mV, θ 2.04%) and ff_hot (2.001 mV, 2.09%),
-  where the committed decks stall (`signoff sim signoff/coder.toml step --corner ...`). The ramp
-  bench at tt with cshunt still stalled, at 1.59 us, so cshunt is not a cure on its own and is
-  not in the decks yet. cshunt alone stalled during the power-up ramp, and cshunt 1e-16 did not
-  help.
+  the cost. cshunt = 1e-15 carried some runs further but not all. The cure was to take the
+  flip-flops out of the simulation: the logic is now RTL in d_cosim.
+- With the logic in d_cosim, the remaining stalls were traced to the analog blocks' own kit cells.
+  With ngspice's debug output the first failed iterate already has every node at NaN, and the
+  OSDI models retry from it, so no smaller step recovers. Two causes were found in closed-loop idle
+  runs with an event-driven stand-in for the logic:
+
+  - A kit NAND that took its timed edge on pin B, the bottom transistor, had its stack node
+    floating near VDD - Vth, and a long time step landed on that edge (the clock generator's
+    XSEL1, XSEL2, XPH1I and XPH2I, and the SR latch). The input that switches last now goes to
+    pin A, next to the output, so the stack node sits at VSS when the edge arrives.
+  - The StrongARM's latch nodes, a few fF each, began to regenerate while the steps were long,
+    and a run stopped 1.5 ns after the strobe. 10 fF on each lets the step control see it. The
+    decision time grows by 0.06 ns at tt.
+
+  Tried and not kept: a sharper sense stage in the delay element, cshunt = 1e-15, chgtol =
+  1e-15, itl4 = 100 (each still stalled) and KLU (slower on this circuit).
+- With reltol = 1e-3 and chgtol at its default, two or three of 139 idle decisions within 0.2 mV
+  of zero at the preamplifier output went against its sign at tt and ff_hot. With reltol = 3e-4
+  the same decisions came out right at every corner, at about 50% more time points. chgtol
+  1e-16 is no longer used.
 - With a series resistance in the supply, ngspice stalled on the supply node during the power-up
   ramp. The decks now drive the supply pins stiff and give the common modes and references
   100 Ohm (20 Ohm) and 10 pF, as their buffers would.

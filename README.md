@@ -81,43 +81,41 @@ The up step is 2.040 mV and the down step 1.958 mV, so θ sits at the planned 1/
 | Block | File | Contents |
 |---|---|---|
 | dm_coder | spice/dm_coder.spice | top level, wiring only |
-| integrator | spice/integrator.spice | switches, C_I, reset, ota and parcel_array |
-| ota | spice/ota.spice | PMOS-input folded cascode with gain-boosted NMOS cascodes and SC CMFB |
+| integrator | spice/integrator.spice | switches, C_I, reset ties to VCMI and VCM, ota and parcel_array |
+| ota | spice/ota.spice | PMOS-input folded cascode with gain-boosted NMOS cascodes, SC CMFB and its reset preset (port RST) |
 | parcel_array | spice/parcel_array.spice | 2 x (25 + 49) cap_cmim units of 2.5 x 2.5 um, one instance each |
 | comparator | spice/comparator.spice | SC subtractor, PMOS preamp, StrongARM and SR latch |
 | clockgen | spice/clockgen.spice | non-overlapping phases, early phases, strobe, drivers |
-| dm_logic | spice/dm_logic.spice | kit standard cells: bit select, output register, reset counter |
+| dm_logic | spice/dm_logic.spice, spice/dm_ctrl_cosim.inc | simulation view of rtl/dm_ctrl.sv: bridges, d_cosim with Icarus, kit buffers on every output |
+
+The logic is written once, as rtl/dm_ctrl.sv (bit select, SEL_M2 latch, BIT register and the
+synchronous count of 12 reset clocks). Every whole-coder deck runs it through ngspice's d_cosim,
+and each output reaches the analog blocks through a kit buffer at transistor level. tb/ holds its
+self-checking testbench and the Icarus reset test.
 
 ## Use
 
-The sign-off tool `signoff` must be on the PATH, with ngspice and the IHP SG13G2 kit under
-`$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is on the pending list, which CI prints.
+The sign-off tool `signoff` must be on the PATH, with ngspice, Icarus Verilog and the IHP SG13G2
+kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is on the pending list, which CI prints.
 
 ```
-make coder      # the whole coder at typical, printing its figures
-make test       # pytest, then signoff run on every configuration, then the pending list
+make coder                  # the whole coder at typical (sine and idle), printing its figures
+make test                   # pytest, the pending list, then signoff run on every configuration
+make step CORNER=ss_cold    # one bench at one corner (step linearity ota idle ramp sine comparator clockgen logic)
+make crossings              # outside CI: the blocks' shortest benches at the crossings
+make overload CORNER=tt     # outside CI: 400 Hz at 0.6 V differential, then idle
 ```
 
 CI runs `.ci/run`, which installs make and the Python packages in requirements.txt and then
 runs `make test`.
 
-## Simulation cost
-
-The whole coder (about 490 PSP transistors and 240 MIM capacitors) costs
-about 11 CPU-seconds a clock at typical in ngspice 45: the step bench, 29 clocks from power-up,
-took 317 s in a run of the committed deck outside CI. The plan assumed 3 CPU-seconds a clock.
-The kit standard cells of dm_logic and clockgen hold 300 of the transistors, and every
-clock edge costs several hundred time points. The decks run with chgtol = 1e-16, which roughly
-doubles the cost, and still stall with "Timestep too small" in most corner runs
-(doc/failures.rst has the reduction of the stall to one kit flip-flop and the cure found so far).
-A whole CI run (`.ci/run` on a clean clone of commit 5c62333, 8 cores) took 23 minutes, only
-because most transients stall early. With every transient finishing it would need about
-660 CPU-minutes at this cost, more than an hour on 8 cores, against the 30 minutes aimed at.
+SIMULATION_COST
 
 ## Open items
 
 signoff/pending lists every row that is not met yet, with its reason, and every part of the
-specification that is not built yet: the Python model, the RTL and its flow, the drawn integrator
-core and its configuration of kind analog, the four planted faults, the crossings run, the
-overload run and the datasheet. CI prints the list before it runs signoff.
+specification that is not built yet: the Python model, the logic's OpenROAD flow, the drawn
+integrator core and its configuration of kind analog, the planted faults in the layout and in a
+model figure, the crossings and overload runs, and the datasheet. CI prints the list before it
+runs signoff.
