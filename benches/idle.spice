@@ -16,6 +16,7 @@ RTB test_bit_src test_bit 1k
 .save v(clk_src) v(rstn_src) v(xdut.outp) v(xdut.outn) v(xdut.xint.vgp) v(xdut.xint.vgn)
 + v(inp_src) v(inn_src) v(bit) v(vcm) v(vcmi)
 + v(xdut.phc) v(xdut.xcmp.outp) v(xdut.xcmp.outn) v(xdut.cmp) v(xdut.int_rst) v(vdd)
+* 300 clocks, because theta from the double ones needs about six idle periods of 49 clocks
 .tran 10n {tclk0+300*tclk} 0 50n
 
 .control

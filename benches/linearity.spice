@@ -52,6 +52,7 @@ VTB test_bit_src 0 pwl(0 0
 RTB test_bit_src test_bit 1k
 
 .save v(clk_src) v(xdut.outp) v(xdut.outn) v(xdut.sel_m2) v(xdut.int_rst) v(vrefp_src) v(vrefn_src)
+* the five windows and the walks between them, and no clock more
 .tran 10n {tint+185.75*tclk} 0 50n
 
 .control

@@ -17,6 +17,7 @@ RTB test_bit_src test_bit 1k
 
 .save v(clk_src) v(xdut.outp) v(xdut.outn) v(xdut.int_rst) v(inp_src) v(inn_src)
 + v(xdut.phc) v(xdut.xcmp.outp) v(xdut.xcmp.outn) v(xdut.cmp)
+* the row judges clocks 20 to 200 after INT_RST falls
 .tran 10n {tint+201*tclk} 0 50n
 
 .control

@@ -21,6 +21,7 @@ RTB test_bit_src test_bit 1k
 .save v(clk_src) v(xdut.outp) v(xdut.outn) v(xdut.int_rst) v(inp_src) v(inn_src) v(vdd)
 + i(vsup) i(vrp) i(vrn) i(vcm) i(vci)
 + v(xdut.phc) v(xdut.xcmp.outp) v(xdut.xcmp.outn) v(xdut.cmp)
+* the row judges clocks 20 to 320, one period of 3.2 kHz
 .tran 10n {tint+321*tclk} 0 50n
 
 .control

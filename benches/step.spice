@@ -16,6 +16,7 @@ VTB test_bit_src 0 pulse(0 {vdd} {tint+1.25*tclk} 2n 2n {tclk-2n} {2*tclk})
 RTB test_bit_src test_bit 1k
 
 .save v(clk_src) v(xdut.outp) v(xdut.outn) v(xdut.sel_m2) v(xdut.int_rst)
+* 16 steps, enough for theta to 0.01 points without noise in the transient
 .tran 10n {tint+16.75*tclk} 0 50n
 
 .control

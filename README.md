@@ -30,36 +30,44 @@ III.
 
 ## Results
 
-Figures from the run logs of `signoff run signoff/coder.toml` in CI on commits 2df8d4c (block
-benches) and 5c62333 (step bench, and the run that took 23 minutes), on schematics with estimated wire loads and no layout yet,
-except where a row names another run. Every figure is
-from transistor-level simulation. Rows that ngspice could not finish have no figure and stand in
-signoff/pending.
+Every figure below is from `.ci/run` on a clean clone of commit bf5ba09 (`signoff run
+signoff/coder.toml`, SIGNOFF OPEN after 49 minutes on 8 cores), from transistor-level simulation
+of the schematics with estimated wire loads. No layout is drawn yet, so none is extracted. Every
+whole-coder transient of that run reached its end, and no closed-loop decision went against the
+preamplifier's sign.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| step (mV) | 1.9 to 2.1 | 1.999 | no value | no value | open: ngspice stall at ss_cold and ff_hot |
-| theta (%) | 1.0 to 3.0 | 2.04 | no value | no value | open: ngspice stall at ss_cold and ff_hot |
-| theta_mismatch (%) | 1.0 to 3.0, 30 samples | 17 of 30 samples only | | | open: ngspice stall in 13 samples |
-| step_linearity (%) | at most 2.0 | no value | no value | no value | open: ngspice stall |
-| ramp_track (σ) | at most 2.5 | no value | no value | no value | open: ngspice stall |
-| sine_track (σ) | at most 2.5 | no value | | | open: ngspice stall at 2.57 us |
-| idle_theta (%) | 1.0 to 3.0 | no value | no value | no value | open: ngspice stall |
-| startup (clocks) | at most 20 | no value | no value | no value | open: ngspice stall |
-| power (uW) | at most 200 | no value | | | open: ngspice stall |
-| ota_pm (deg) | at least 60 | 79.9 | 81.4 | 77.3 | met |
-| ota_cm_pm (deg) | at least 60 | 91.3 | 93.7 | 92.5 | met |
-| ota_dc_gain (dB) | at least 66 | 87.7 | 88.2 | 86.1 | met |
-| comparator_decision (ns) | at most 8 | 2.07 | 4.62 | 1.30 | met |
+| step (mV) | 1.9 to 2.1 | 1.999 | 1.992 | 2.008 | met |
+| theta (%) | 1.0 to 3.0 | 2.043 | 2.041 | 2.045 | met |
+| theta_mismatch (%) | 1.0 to 3.0, 30 samples at tt | 1.69 to 2.24 | | | met |
+| step_linearity (%) | at most 2.0 | 0.038 | 0.031 | 0.044 | met |
+| ramp_track (σ) | at most 2.5 | 1.69 | 1.74 | 1.69 | met |
+| sine_track (σ) | at most 2.5 | 1.70 | | | met |
+| idle_theta (%) | 1.0 to 3.0 | 2.041 | 2.041 | 2.058 | met |
+| startup (clocks) | at most 20 | 12 | 13 | 0 | met |
+| power (uW) | at most 200 | 90.4 | | | met |
+| ota_pm (deg) | at least 60 | 80.0 | 81.5 | 77.6 | met |
+| ota_cm_pm (deg) | at least 60 | 91.5 | 93.1 | 92.6 | met |
+| ota_dc_gain (dB) | at least 66 | 87.7 | 88.2 | 85.8 | met |
+| comparator_decision (ns) | at most 8 | 2.14 | 4.48 | 1.27 | met |
 | comparator_errors | 0 | 0 | 0 | 0 | met |
-| clock_gap_min, clock_gap_max (ns) | 15 to 25 | 17.98 to 22.03 | 18.33 to 22.71 | 18.16 to 22.24 | met |
-| clock_early_min, clock_early_max (ns) | 3 to 5 | 4.00 to 4.02 | 4.29 to 4.34 | 4.05 to 4.06 | met |
-| reset_clocks | 12 | 12 on the dm_logic bench (outside CI, `signoff sim`), 8 in the whole coder | no value | | open: stall at ss_cold, and the ripple counter counts 8 in the coder |
-| idle_noise, model_step, logic and flow rows | | | | | open: not built yet |
+| clock_gap_min, clock_gap_max (ns) | 15 to 25 | 17.97 to 22.01 | 18.32 to 22.69 | 18.16 to 22.23 | met |
+| clock_early_min, clock_early_max (ns) | 3 to 5 | 3.99 to 4.01 | 4.28 to 4.33 | 4.04 to 4.05 | met |
+| reset_clocks (whole coder, idle bench) | 12 | 12 | 12 | 12 | met |
+| idle, ramp and sine wrong decisions | 0 | 0 of 288, 0 of 200, 0 of 320 | 0, 0 | 0, 0 | met |
+| logic_failures, logic_reset_unknowns | 0 | 0, 0 | | | met |
+| idle_noise, model_step, flow rows | | | | | open: not built yet |
 
-The step and θ at tt come from the step bench (steps forced by TEST_BIT through the real logic
-and switches, with the comparator loading the integrator): 1.9989 mV and 2.045% over 20 steps.
-The up step is 2.040 mV and the down step 1.958 mV, so θ sits at the planned 1/49 = 2.04%.
+The startup count runs from RST_N's release, and INT_RST holds the integrator for the first 12
+of those clocks. At ff_hot the loop and both common modes are within their bands from release
+on. In the 30 mismatch samples θ spreads from 1.69 to 2.24%, about the 0.18% σ of the budget.
+The two planted faults (one C_I square left out, and a reset count of 13 in the RTL) are both
+caught in that run.
+
+Outside CI, `make crossings` (doc/crossings.txt) ran the blocks' shortest benches at five
+crossings. The step, OTA and comparator rows hold there, but the clock generator misses its gap
+and lead rows at four of them, which stays open in signoff/pending.
 
 ## Pins
 
@@ -110,12 +118,33 @@ make overload CORNER=tt     # outside CI: 400 Hz at 0.6 V differential, then idl
 CI runs `.ci/run`, which installs make and the Python packages in requirements.txt and then
 runs `make test`.
 
-SIMULATION_COST
+## Simulation cost
+
+The whole coder (255 PSP transistors, 86 of them in the clock generator, 243 MIM capacitors, and
+the RTL in d_cosim) costs about 4.4 CPU-seconds a clock in ngspice 45. The step bench, 28.9
+clocks from power-up, took 128, 128 and 124 CPU-seconds at tt, ss_cold and ff_hot (`signoff sim
+signoff/coder.toml step --corner X --samples 0` on commit 61fa4d8, the three runs side by side
+while the end of a CI run used two to five other cores). The CI run on commit bf5ba09 simulated about 3,500
+whole-coder clocks in 265 CPU-minutes, 4.5 CPU-seconds a clock on average, and took 49 minutes on
+8 cores. That is over the plan of 3 CPU-seconds a clock and 30 minutes, and stays open in
+signoff/pending.
+
+Most of the time goes into the clock edges. In a closed-loop idle run at tt with reltol = 1e-3
+and an event-driven stand-in for the logic, about 460 of the 568 accepted time points of a clock
+fell in four 10 ns windows after CLK rises, the gap ends, CLK falls and PH2 starts, where
+each gate edge of the clock chain and the switch drivers takes steps of 7 to 20 ps. Evaluating the
+transistor models was 92% of the cost in that run. The transient options are gear, reltol = 3e-4 and trtol = 1.
+With reltol = 1e-3 a stand-in run was about a quarter cheaper, but two or three of its 139 idle
+decisions within 0.2 mV of a tie at the preamplifier went against its sign, so the tolerance was
+chosen on that closed-loop count. The idle bench keeps 300 clocks because θ from the double ones needs about
+six idle periods of 49 clocks, and the sine bench 320 clocks for one full period of 3.2 kHz after
+start-up.
 
 ## Open items
 
 signoff/pending lists every row that is not met yet, with its reason, and every part of the
 specification that is not built yet: the Python model, the logic's OpenROAD flow, the drawn
 integrator core and its configuration of kind analog, the planted faults in the layout and in a
-model figure, the crossings and overload runs, and the datasheet. CI prints the list before it
+model figure, the clock generator's misses at the crossings, the overload run, the CPU budget and
+the datasheet. CI prints the list before it
 runs signoff.
