@@ -34,8 +34,8 @@ column says which test or run covers it and which part is still to come.
        CMFB (R3). The VCMI switches open first, because the other switches are released
        through two delay cells.
      - startup row of the idle bench, whose figure includes the virtual-ground common mode:
-       12, 13 and 0 clocks at tt, ss_cold and ff_hot in an idle run outside CI (commit
-       b3b2960). Covered now.
+       12, 13 and 0 clocks at tt, ss_cold and ff_hot in the CI run of commit bf5ba09. Covered
+       now.
    * - D3
      - Comparator noise was under-budgeted six times. At 150 uV rms about 4 of every 49 idle
        decisions flip.
@@ -63,14 +63,16 @@ column says which test or run covers it and which part is still to come.
        0.345 V available.
      - blocks step_linearity at a crossing
      - Output stacks are sized for 2 Vdsat ≤ 0.30 V at 85 C and 1.14 V.
-     - ota_dc_gain at every corner, met (86 dB at ff_hot). A run outside CI at ss and ff with
-       85 C and 1.14 V kept 77.5 dB at ±0.45 V. step_linearity is open while its runs stall, and
-       the crossings run is listed as open.
+     - ota_dc_gain at every corner, met (86 dB at ff_hot), and step_linearity at every corner,
+       met (0.044% at worst). `make crossings` (doc/crossings.txt) kept 77.4 dB at ss and
+       78.3 dB at ff with 85 C and 1.14 V, and the step within 1.992 to 2.008 mV. The linearity
+       bench was not run at the crossings, so this case is covered only in part.
    * - D8
      - Inputs beyond the swing wind up the virtual grounds, so y stays clipped for 86 clocks.
      - costs margin
      - The input range is stated as ±0.45 V differential at every frequency.
-     - The overload run outside CI is still to come and is listed as open.
+     - The overload bench and its make target exist (`make overload`), but the run, about
+       1,450 clocks, has not been made yet. Listed as open.
    * - S1
      - One IBIAS pin fed the OTA and the comparator, so each got half of the bench current in
        the coder and all of it on its block bench.
@@ -88,8 +90,8 @@ column says which test or run covers it and which part is still to come.
        release.
      - startup row of the idle bench at every corner, and the reset_clocks row, which counts
        the clocks of INT_RST on the whole coder in the idle bench. Both met at all three
-       corners in an idle run outside CI (commit b3b2960): 12 clocks of INT_RST and start-up
-       within 13 clocks. Covered now.
+       corners in the CI run of commit bf5ba09: 12 clocks of INT_RST and start-up within 13
+       clocks. Covered now.
    * - S3
      - Step size and step linearity are bound to the extracted netlist, but only one row was
        planned on the extracted core, so an extracted linearity miss would pass unseen.
@@ -105,17 +107,17 @@ column says which test or run covers it and which part is still to come.
      - The logic is rtl/dm_ctrl.sv, run in every whole-coder deck by ngspice's d_cosim with
        Icarus, each output through a kit buffer at transistor level.
      - Every whole-coder transient of CI reaching its end at every corner and in every mismatch
-       sample. Covered now.
+       sample, as in the CI run of commit bf5ba09. Covered now.
    * - R2
      - A time step that jumps the StrongARM's reset edge flips the SR latch, so a closed-loop
        run decides wrong while it looks healthy. Open-loop step benches can't show it.
      - false figures in every closed-loop row
-     - Tolerances are set on closed-loop runs, never on the step bench. trtol stays at 1, which
-       ngspice sets once XSPICE is present.
+     - Tolerances are set on closed-loop runs, never on the step bench: gear, reltol = 3e-4
+       and trtol = 1, which ngspice sets anyway once XSPICE is present.
      - The rows idle_decisions, ramp_decisions and sine_decisions count the decisions that
        disagree with the preamplifier's sign at the strobe, zero at every corner. The first
        strobe after reset is a tie by construction (y and the input both at zero) and is not
-       judged. Covered now.
+       judged. All zero in the CI run of commit bf5ba09. Covered now.
    * - R3
      - The output common mode was not held during reset. C_I left reset 0.35 V off and the
        virtual grounds took about 240 clocks to recover.
@@ -143,7 +145,8 @@ column says which test or run covers it and which part is still to come.
      - CI over 30 minutes
      - Each bench is as short as its figure allows. The cost a clock and CI's wall time are
        given in the README.
-     - README, Simulation cost. Still over the budget, so still open.
+     - README, Simulation cost: 4.4 to 4.5 CPU-s a clock and 49 minutes of CI on 8 cores.
+       Still over the budget, so still open.
    * - R7
      - The drawn core's LVS would meet the OTA's estimated wire loads.
      - blocks the core's LVS

@@ -70,6 +70,11 @@ Clock generator and logic
   NMOS, now +7%.
 - Scaling the sense NMOS further, to 24 um, overcompensated. Its gate capacitance joins the timing
   capacitor and ff_hot came out 6% slow.
+- At the crossings (doc/crossings.txt) the non-overlap gap came out at 13.1 ns with slow
+  transistors, fast passives, 1.14 V and -20 C, and at 31.6 ns with fast transistors, slow
+  passives, 1.26 V and 85 C. The delay element's sense stage cancels the correlated RC and
+  transistor corners, but when they move apart the two errors add. It is not mended yet and
+  stands in signoff/pending.
 - In the dm_logic testbench the second reset started before the last BIT sample and gave one bit
   error. It is now released 500 ns after that clock edge.
 - A failed meas keeps its old value, which could hide an error or count an edge twice. Each
