@@ -23,9 +23,9 @@ column says which test or run covers it and which part is still to come.
      - blocks theta_mismatch
      - The -2 parcel's top- and bottom-plate switches are gated by SEL_M2, and the OTA's input
        pair, sinks and loads are 100 um2 or more each, for σ_Vos ≤ 0.4 mV.
-     - theta_mismatch (30 samples of the step bench at tt); step and theta at every corner.
-       Open while the runs stall. The OTA bench gives σ_Vos = 0.31 mV over 30 samples at tt
-       (a run outside CI).
+     - theta_mismatch (30 samples of the step bench at tt), met from 1.69 to 2.24% in the CI
+       run of commit bf5ba09; step and theta at every corner, met. The OTA bench gives σ_Vos =
+       0.31 mV over 30 samples at tt (a run outside CI). Covered now.
    * - D2
      - A differential short at reset leaves the virtual grounds at VCM, 180 mV beyond the PMOS
        pair's headroom at ss_cold, and they recover at about 1% a clock.

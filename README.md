@@ -17,7 +17,7 @@ III.
 ```
  INP/INN ──►┌────────────┐ CMP  ┌──────────┐ BIT (out)
             │ comparator │─────►│ dm_logic │────────►
-  y ───────►│ SC front,  │      │ kit cells│ SEL_M2, INT_RST
+  y ───────►│ SC front,  │      │ dm_ctrl  │ SEL_M2, INT_RST
             │ preamp,    │      └────┬─────┘───────┐
             │ StrongARM  │◄── PHC    │ TEST_EN/BIT │
             └────────────┘           │             ▼
