@@ -65,8 +65,9 @@ column says which test or run covers it and which part is still to come.
      - Output stacks are sized for 2 Vdsat ≤ 0.30 V at 85 C and 1.14 V.
      - ota_dc_gain at every corner, met (86 dB at ff_hot), and step_linearity at every corner,
        met (0.044% at worst). `make crossings` (doc/crossings.txt) kept 77.4 dB at ss and
-       78.3 dB at ff with 85 C and 1.14 V, and the step within 1.992 to 2.008 mV. The linearity
-       bench was not run at the crossings, so this case is covered only in part.
+       78.3 dB at ff with 85 C and 1.14 V, and the step within 1.992 to 2.008 mV.
+       `make crossings-linearity` (doc/crossings_linearity.txt, circuits of commit adec5a6)
+       gave step_linearity 0.058% at ss and 0.055% at ff with 85 C and 1.14 V. Covered now.
    * - D8
      - Inputs beyond the swing wind up the virtual grounds, so y stays clipped for 86 clocks.
      - costs margin
