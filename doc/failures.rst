@@ -73,8 +73,35 @@ Clock generator and logic
 - At the crossings (doc/crossings.txt) the non-overlap gap came out at 13.1 ns with slow
   transistors, fast passives, 1.14 V and -20 C, and at 31.6 ns with fast transistors, slow
   passives, 1.26 V and 85 C. The delay element's sense stage cancels the correlated RC and
-  transistor corners, but when they move apart the two errors add. It is not mended yet and
-  stands in signoff/pending.
+  transistor corners, but when they move apart the two errors add. Three recorded attempts to
+  mend it all missed, so the case stays in signoff/pending and the committed clock generator is
+  still the threshold-sensed one:
+
+  - The RC window cannot work alone. rppd and cmim at ±10% each move RC from 0.81 to 1.21 of
+    nominal, and the rows need a short gap of at least 15 ns with gap plus early lead at most
+    25 ns and the lead at least 3 ns. That asks for a lead below 2.2 ns at nominal RC, while a
+    lead of 3 ns at fast RC needs 3.7 ns nominal. So the gap was timed against the clock: each
+    side charged 3.0 pF over the other phase from a small PMOS, a matched PMOS charged 100 fF from
+    the start of the gap, and an auto-zeroed inverter fired when the small capacitor reached the
+    held voltage. The gap is then the phase length times the capacitor ratio. The early lead kept
+    an RC delay, sensed near vdd/2.
+  - Attempt 1 (0.3/4 um sources) did not reach an operating point at ss_cold and ss_cold_rcfast.
+    The node between the powered-down inverter's NMOS and its footer floated. A 0.15/10 um
+    keeper cured it. The same attempt gave a 25.36 ns gap at ss with 85 C and 1.14 V, because the
+    source's channel charge, about 6 fC, pulled the 100 fF ramp some 60 mV below ground when it
+    turned on.
+  - Attempt 2 (0.15/2 um sources and the keeper) held the gap at 16.7 to 24.6 ns at all eight
+    corners, but the early lead reached 5.05 ns at ss_cold.
+  - Attempt 3 (the early delay's output buffer dropped, the large capacitor 44.5 um square) held
+    the gap at 16.40 to 24.32 ns at all eight corners and the lead at 3.18 to 5.06 ns, over
+    the 5 ns limit at the locked ss_cold corner, which the committed circuit meets with 4.33 ns.
+    It also drew about 1.8 times the clock generator's power.
+  - Commands: `signoff sim benches/stress.toml clockgen --corner tt,ss_cold,ff_hot,ss_hot_low,ff_hot_low,ss_cold_high,ff_hot_rcslow,ss_cold_rcfast --samples 0`
+    on each attempt. The whole-coder step bench on attempt 3 ended at tt, ss_cold and ff_hot
+    with the step within 0.001 mV of the committed circuit, and an idle run at tt gave 0 wrong
+    decisions of 288 and start-up in 12 clocks.
+  - The lead is still a plain RC delay in that design, spreading 1.88 ns against a 2 ns window.
+    The next attempt should time it from the same capacitor ratio as the gap.
 - In the dm_logic testbench the second reset started before the last BIT sample and gave one bit
   error. It is now released 500 ns after that clock edge.
 - A failed meas keeps its old value, which could hide an error or count an edge twice. Each
