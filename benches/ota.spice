@@ -25,7 +25,8 @@ RPH2B ph2bs ph2b 1k
 VRST rsts 0 0
 RRST rsts rst 1k
 
-XOTA vdd vss inp inn outp outn vcm ibias ph1 ph1b ph2 ph2b rst ota
+XOTA vdd vss inp inn outp outn vcm ibias ph1 ph1b ph2 ph2b rst foldp foldn cmc tail ota
+XWIRE vss outp outn foldp foldn cmc tail ota_wiring
 
 * LOOP BREAK AT THE OUTPUTS
 * Tian's double injection: VT carries the voltage injection and IT the current injection, one at a time.
@@ -102,7 +103,7 @@ LFP lp fbp 1e12
 VSHP fbp inn dc {vdd/2-0.3}
 LFN ln fbn 1e12
 VSHN fbn inp dc {vdd/2-0.3}
-RCM xota.cmc cmset 100Meg
+RCM cmc cmset 100Meg
 VCMSET cmset 0 dc 0.25
 
 * OPEN-LOOP DRIVE AND CMFB BREAK, SWITCHED IN BY ALTER
@@ -112,7 +113,7 @@ VGP gdp 0 dc 0 ac 0
 CGP gdp inp 1e-18
 VGN gdn 0 dc 0 ac 0
 CGN gdn inn 1e-18
-CCM xota.cmc 0 1e-18
+CCM cmc 0 1e-18
 
 .control
 set num_threads=1

@@ -4,7 +4,7 @@
 + INT_RST
 
 * OTA AND INTEGRATING CAPACITORS
-XOTA VDD VSS VGP VGN OUTP OUTN VCM IBIAS PH1 PH1B PH2 PH2B RSTD ota
+XOTA VDD VSS VGP VGN OUTP OUTN VCM IBIAS PH1 PH1B PH2 PH2B RSTD FOLDP FOLDN CMC TAIL ota
 
 * C_I = 12.25 Cu / 2 mV = 59.9 pF a side: seven 75 um squares and one 21.8 um trim
 * top plates on the virtual grounds so the bottom-plate parasitic loads the output
@@ -89,14 +89,4 @@ XRPP OUTP RSTDB VCM VDD sg13_lv_pmos w=40u l=0.13u ng=4
 XRNN OUTN RSTD VCM VSS sg13_lv_nmos w=20u l=0.13u ng=2
 XRNP OUTN RSTDB VCM VDD sg13_lv_pmos w=40u l=0.13u ng=4
 
-* WIRING
-XWVP VGP VSS cparasitic c=20f
-XWVN VGN VSS cparasitic c=20f
-XWOP OUTP VSS cparasitic c=50f
-XWON OUTN VSS cparasitic c=50f
-XWGM PH2M VSS cparasitic c=10f
-XWGB PH2MB VSS cparasitic c=10f
-XWGE PH2EM VSS cparasitic c=10f
-XWRD RSTD VSS cparasitic c=20f
-XWRB RSTDB VSS cparasitic c=20f
 .ends integrator

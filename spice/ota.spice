@@ -1,4 +1,4 @@
-.subckt ota VDD VSS INP INN OUTP OUTN VCM IBIAS PH1 PH1B PH2 PH2B RST
+.subckt ota VDD VSS INP INN OUTP OUTN VCM IBIAS PH1 PH1B PH2 PH2B RST FOLDP FOLDN CMC TAIL
 
 * BIAS
 * The IBIAS diode is stacked on a cascode replica, so the mirrors below copy it at equal drain voltage.
@@ -78,11 +78,4 @@ XMLK CMC VSS NB VSS sg13_lv_nmos w=0.15u l=10u
 * outputs and CMC, whether the clock runs or not.
 XRCM CMC RST NB VSS sg13_lv_nmos w=0.5u l=0.13u           ; small for low injection into CMC
 
-* WIRE LOADS
-XW1 OUTP VSS cparasitic c=5f
-XW2 OUTN VSS cparasitic c=5f
-XW3 FOLDP VSS cparasitic c=3f
-XW4 FOLDN VSS cparasitic c=3f
-XW5 CMC VSS cparasitic c=5f
-XW6 TAIL VSS cparasitic c=3f
 .ends ota

@@ -222,14 +222,4 @@ XD60 VSS VSS cap_cmim w=2.5u l=2.5u
 XD61 VSS VSS cap_cmim w=2.5u l=2.5u
 XD62 VSS VSS cap_cmim w=2.5u l=2.5u
 
-* WIRING
-* each plate net crosses the array once
-XWT1 P1TP VSS cparasitic c=15f
-XWT2 P1TN VSS cparasitic c=15f
-XWT3 M2TP VSS cparasitic c=15f
-XWT4 M2TN VSS cparasitic c=15f
-XWB1 P1BP VSS cparasitic c=25f
-XWB2 P1BN VSS cparasitic c=25f
-XWB3 M2BP VSS cparasitic c=25f
-XWB4 M2BN VSS cparasitic c=25f
 .ends parcel_array
