@@ -1,4 +1,5 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 IVERILOG ?= iverilog
 CORNER ?= tt
 BENCHES := step linearity ota idle ramp sine comparator clockgen logic
@@ -13,6 +14,10 @@ all: test
 build/dm_ctrl.vvp: rtl/dm_ctrl.sv
 	@mkdir -p build
 	$(IVERILOG) -g2012 -o $@ rtl/dm_ctrl.sv
+
+# drawn integrator core, from the kit's PCells and standard cells
+build/gds/integrator.gds: layout/integrator.py spice/integrator.spice spice/ota.spice
+	$(PYTHON_EXE) layout/integrator.py
 
 # whole coder at typical, printing every figure
 coder: build/dm_ctrl.vvp
@@ -43,7 +48,7 @@ test: pytest pending signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: build/dm_ctrl.vvp
+signoff: build/dm_ctrl.vvp build/gds/integrator.gds
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
