@@ -19,6 +19,9 @@ build/dm_ctrl.vvp: rtl/dm_ctrl.sv
 build/gds/integrator.gds: layout/integrator.py spice/integrator.spice spice/ota.spice
 	$(PYTHON_EXE) layout/integrator.py
 
+doc/integrator_layout.png: build/gds/integrator.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py build/gds/integrator.gds $@
+
 # whole coder at typical, printing every figure
 coder: build/dm_ctrl.vvp
 	signoff sim signoff/coder.toml sine --corner tt

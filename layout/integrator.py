@@ -26,8 +26,8 @@ CUT_SIZE = [0.19, 0.19, 0.19, 0.19, 0.42, 0.9]
 PAD_BELOW = [0.29, 0.29, 0.29, 0.29, 0.62, 1.9]
 PAD_ABOVE = [0.29, 0.29, 0.29, 0.29, 1.64, 2.0]
 
-TRACK_PITCH = 0.5      # Metal3 tracks in a channel
-TRUNK_PITCH = 0.6      # Metal4 trunks left of the rows
+TRACK_PITCH = 0.8      # Metal3 tracks in a channel
+TRUNK_PITCH = 1.5      # Metal4 trunks left of the rows
 WIRE = 0.2
 GRID = 0.005
 TAP_SPACING = 10.0  # latch-up rules want a tie within 20 um of every active
@@ -295,10 +295,9 @@ def parcel_array(x0, y0):
 # Rows from the bottom up; each entry is a device, a (device, units) part, or a tap.
 SPLIT = {"XMINP": 2, "XMINN": 2, "XMSP": 2, "XMSN": 2, "XMT": 3}
 ROWS = [
-    ["PARCELS"],
     ["XCIP%d" % index for index in range(1, 9)],
     ["XCIN%d" % index for index in range(1, 9)],
-    ["XCCA", "XCCB", "XCSP", "XCSN", "XCRP", "XCRN"],
+    ["PARCELS"],
     ["ptap1", "XSTP1", "XSTN1", "XSTP2", "XSTN2", "XSMP1", "XSMN1", "XSMP2", "XSMN2",
      "XBP1N", "XBP2N", "XBN1N", "XBN2N", "XBM1N", "XBM2N", "XBM3N", "XBM4N",
      "XRV1", "XRV2", "XRON", "XRPN", "XRNN", "XS1P", "XS1N", "XS2P", "XS2N", "XS3P", "XS3N",
@@ -306,13 +305,13 @@ ROWS = [
     ["ntap1", "XBP1P", "XBP2P", "XBN1P", "XBN2P", "XBM1P", "XBM2P", "XBM3P", "XBM4P",
      "XROP", "XRPP", "XRNP", "XS1PB", "XS1NB", "XS3PB", "XS3NB"],
     ["XGM1", "XGM2", "XGM3", "XGM4", "XRD1", "XRD2", "XRD3"],
+    ["XCCA", "XCCB", "XCSP", "XCSN", "XCRP", "XCRN"],
     ["ptap1", "XMB0C", "XMB0", "XMB1C", "XMB1", "XMB3C", "XMB3", "XMB6", "XMB7", "XMB8",
      "XMM2P", "XMM1P", "XMM2N", "XMM1N", "XMCP", "XMCN", "XMSP", "XMSN", "XMSN", "XMSP"],
     ["ntap1", "XMB2", "XMB4", "XMB5", "XMT", "XMT", "XMT", "XMLP", "XMLN", "XMPCP", "XMPCN",
      "XMATP", "XMA1P", "XMA2P", "XMATN", "XMA1N", "XMA2N"],
     ["ntap1:TAIL", "XMINP", "XMINN", "XMINN", "XMINP"],
 ]
-
 
 def draw_row(entries, y):
     """Places one row from x = 0 and returns the pins it added."""
@@ -358,6 +357,17 @@ def draw_row(entries, y):
 # PLACEMENT AND ROUTING
 # Each channel holds one Metal3 track for every net of the row below that stubs up, then one for every
 # net of the row above that stubs down, so stubs from the two rows never share a height.
+# Top plates and virtual grounds get the first tracks of a channel and switched lines the last, with
+# VSS between them, because a switched line beside a top plate injects charge into the integrator.
+QUIET = ["VGP", "VGN", "P1TP", "P1TN", "M2TP", "M2TN", "VCMI"]
+
+
+def track_order(net):
+    if net in QUIET:
+        return (0, QUIET.index(net), "")
+    return (1 if net == "VSS" else 2, 0, net)
+
+
 def row_nets(entries):
     up, down = set(), set()
     for entry in entries:
@@ -374,7 +384,7 @@ def row_nets(entries):
             drain, gate, source, _ = devices[entry]["nets"]
             up |= {drain, source}
             down.add(gate)
-    return sorted(up), sorted(down)
+    return sorted(up, key=track_order), sorted(down, key=track_order)
 
 
 tracks = {}

@@ -1,0 +1,13 @@
+import os
+import sys
+
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+view = lay.LayoutView()
+view.load_layout(gds, True)
+view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+view.max_hier()
+view.zoom_fit()
+os.makedirs(os.path.dirname(png), exist_ok=True)
+view.save_image(png, 1000, 1000)
