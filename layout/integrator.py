@@ -8,7 +8,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
 KLAYOUT_PYTHON = os.path.join(PDK, "libs.tech/klayout/python")
 sys.path[:0] = [KLAYOUT_PYTHON, os.path.join(KLAYOUT_PYTHON, "pycell4klayout-api/source/python")]
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCells
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
 OUTPUT = os.path.join(ROOT, "build/gds/integrator.gds")
 
@@ -126,14 +126,14 @@ for name, device in ota_devices.items():
 devices.pop("XPAR")
 
 # PINS
-# A pin is (net, x, y, direction): a Metal2 stub runs from (x, y) up or down to the net's track.
+# A pin is (net, x, y, direction, layer): a Metal2 stub runs from (x, y) up or down to the net's track.
 pins = []
 
 
 def mos(name, x, y, units=1):
     """One PCell of a MOS, or one of `units` equal parts of it; gates joined by a poly bar below."""
     device = devices[name]
-    drain, gate, source, bulk = device["nets"]
+    drain, gate, source, _ = device["nets"]
     width = microns(device["params"]["w"]) / units
     fingers = int(device["params"].get("ng", 1)) // units
     kind = "pmos" if device["model"].endswith("pmos") else "nmos"
@@ -153,8 +153,7 @@ def mos(name, x, y, units=1):
     box("Metal1", x + (gates[0][0] + gates[0][1]) / 2 - 0.13, bar - 0.35,
         x + (gates[-1][0] + gates[-1][1]) / 2 + 0.13, bar - 0.09)
     pins.append((gate, snap(x + (gates[0][0] + gates[0][1]) / 2), bar - 0.22, "down", "Metal1"))
-    bbox = cell.dbbox()
-    return bbox.right, kind, bulk
+    return cell.dbbox().right
 
 
 def tap(kind, net, x, y):
@@ -226,8 +225,7 @@ def standard_cell(name, x, y):
 PITCH = 4.2
 COLUMNS = ["M2P", "M2N", "P1P", "P1N", "M2P", "M2N", "M2N", "M2P", "P1N", "P1P", "M2N", "M2P"]
 PARCEL_NETS = {"P1P": ("P1TP", "P1BP"), "P1N": ("P1TN", "P1BN"), "M2P": ("M2TP", "M2BP"), "M2N": ("M2TN", "M2BN")}
-# one column of each side holds 13 units; the others leave a dummy at the end given
-FULL_COLUMNS = {4: "M2P", 6: "M2N", 2: "P1P", 8: "P1N"}
+# one column of each side holds 13 units; the others leave a dummy in the row given
 DUMMY_END = {0: 0, 1: 12, 3: 12, 5: 0, 7: 12, 9: 0, 10: 12, 11: 0}
 
 
@@ -292,7 +290,8 @@ def parcel_array(x0, y0):
 
 
 # ROWS
-# Rows from the bottom up; each entry is a device, a (device, units) part, or a tap.
+# Rows from the bottom up. A device in SPLIT is drawn as that many equal parts, one for each time it
+# is named, and a row that starts with a tap repeats it often enough for the latch-up rules.
 SPLIT = {"XMINP": 2, "XMINN": 2, "XMSP": 2, "XMSN": 2, "XMT": 3}
 ROWS = [
     ["XCIP%d" % index for index in range(1, 9)],
@@ -312,6 +311,7 @@ ROWS = [
      "XMATP", "XMA1P", "XMA2P", "XMATN", "XMA1N", "XMA2N"],
     ["ntap1:TAIL", "XMINP", "XMINN", "XMINN", "XMINP"],
 ]
+
 
 def draw_row(entries, y):
     """Places one row from x = 0 and returns the pins it added."""
@@ -338,7 +338,7 @@ def draw_row(entries, y):
             if x - last_tap > TAP_SPACING:
                 last_tap = x
                 x += add_tap()
-            x += mos(entry, x, y, SPLIT.get(entry, 1))[0] + DEVICE_GAP
+            x += mos(entry, x, y, SPLIT.get(entry, 1)) + DEVICE_GAP
     if tap_entry:
         x += add_tap()
     if tap_entry and tap_entry.startswith("ntap1"):
