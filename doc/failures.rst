@@ -127,6 +127,34 @@ Logic in co-simulation
   own file, so the d_cosim model card in dm_logic.spice could not find the compiled image. The
   card now stands in spice/dm_ctrl_cosim.inc, which dm_coder.spice includes.
 
+Integrator layout
+-----------------
+
+- The core's LVS met the OTA's estimated wire loads, which are ideal elements. The OTA is now
+  bare, and the ota bench puts the loads beside it in their own subcircuit (spice/ota_wiring.spice),
+  with the loaded inner nodes brought out as ports. A wrapper around the OTA hid it from the
+  OTA's rows, which then read "not measured".
+- A 0.15 um wide device (XMLK) was left with a floating gate: its PCell ends the poly only 0.105 um
+  past the channel, short of the gate bar. The bar now starts at the PCell's own poly end.
+- Gate contacts lay outside the poly (Cnt.g), because a 0.16 um contact is wider than a 0.13 um
+  finger, and some shapes were off the 5 nm grid. The bar is widened around each contact and every
+  shape is snapped to the grid.
+- Each ntap1's buried layer stuck out of the one that the deck generates under a wide well
+  (NBL.a). The wells now reach 1.4 um beyond the taps. Taps repeat every 10 um in each row for the
+  latch-up rules (LU.a, LU.b), and the standard cells abut at their rails, since a bounding-box
+  spacing left an implant notch (pSD.b).
+- The first extraction gave θ = -5.78%. Long parallel trunks put one parcel's top plate beside
+  another parcel's bottom plate, with 35 to 44 fF between them. The parcel array now sits beside
+  its switches, the top-plate nets take the first tracks with VSS between them and the switched
+  lines, and the pitches are wider. The couplings fell to 1 to 3.6 fF and θ returned to 2.11%.
+- The extracted step is 3.3% above the schematic's (2.064 against 1.999 mV at tt). Magic extracts
+  about 0.37 fF between the two plates of each 2.5 um parcel unit beside its MIM device, and this
+  adds to the unit's 9.8 fF. The row still holds (2.080 mV at ff_hot against 2.1), with 1% left.
+- Magic writes every finger as its own transistor, so the extracted core had 227 MOS devices and
+  the step bench cost 218 CPU-s at tt against 128 on the schematic. layout/merge_fingers.py joins
+  the fingers that share every terminal into one device with ng set and the areas summed, 109
+  devices in all, and the step bench then took 165 CPU-s with the same step and θ.
+
 Simulation
 ----------
 

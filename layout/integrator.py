@@ -294,8 +294,8 @@ def parcel_array(x0, y0):
 # is named, and a row that starts with a tap repeats it often enough for the latch-up rules.
 SPLIT = {"XMINP": 2, "XMINN": 2, "XMSP": 2, "XMSN": 2, "XMT": 3}
 ROWS = [
-    ["XCIP%d" % index for index in range(1, 9)],
-    ["XCIN%d" % index for index in range(1, 9)],
+    sorted(name for name in devices if name.startswith("XCIP")),
+    sorted(name for name in devices if name.startswith("XCIN")),
     ["PARCELS"],
     ["ptap1", "XSTP1", "XSTN1", "XSTP2", "XSTN2", "XSMP1", "XSMN1", "XSMP2", "XSMN2",
      "XBP1N", "XBP2N", "XBN1N", "XBN2N", "XBM1N", "XBM2N", "XBM3N", "XBM4N",
