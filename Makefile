@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BUILT := build/dm_ctrl.vvp build/extracted/integrator_merged.spice
 
-.PHONY: all coder test pytest signoff pending clean crossings crossings-linearity overload $(BENCHES)
+.PHONY: all coder test pytest signoff pending clean core-step crossings crossings-linearity overload $(BENCHES)
 
 all: test
 
@@ -36,6 +36,10 @@ coder: $(BUILT)
 # one bench at one corner, for example make step CORNER=ss_cold
 $(BENCHES): $(BUILT)
 	signoff sim signoff/coder.toml $@ --corner $(CORNER)
+
+# the drawn core alone on its extracted netlist, for example make core-step CORNER=ff_hot
+core-step: $(BUILT)
+	signoff sim signoff/integrator.toml step --corner $(CORNER)
 
 # OUTSIDE CI
 # Each block's shortest bench at the crossings, and the overload case, with their results.
