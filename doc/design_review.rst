@@ -72,8 +72,12 @@ column says which test or run covers it and which part is still to come.
      - Inputs beyond the swing wind up the virtual grounds, so y stays clipped for 86 clocks.
      - costs margin
      - The input range is stated as ±0.45 V differential at every frequency.
-     - The overload bench and its make target exist (`make overload`), but the run, about
-       1,450 clocks, has not been made yet. Listed as open.
+     - `make overload CORNER=tt` (doc/overload_tt.txt, schematics of commit adec5a6): y
+       followed the input to 0.602 V differential, the loop tracked again from the first clock
+       after the input came back within ±0.45 V, and all 1,379 decisions agreed with the
+       preamplifier. At tt the slope of 1.5 V/ms stays under σfs = 2.0 V/ms and the OTA still
+       swings 0.6 V, so nothing winds up. The run takes about 110 CPU-minutes and was not made
+       at ss_cold or ff_hot. Covered at tt only.
    * - S1
      - One IBIAS pin fed the OTA and the comparator, so each got half of the bench current in
        the coder and all of it on its block bench.
