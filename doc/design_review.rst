@@ -104,7 +104,12 @@ column says which test or run covers it and which part is still to come.
      - The configuration of the drawn core must run the step, step_linearity and the model's step
        comparison on the extracted integrator at every corner, and fail where the extraction is
        absent.
-     - Waits for the drawn core. It is an open item in the pending list.
+     - signoff/integrator.toml runs the step row on the extracted core alone at every corner
+       (2.052 to 2.081 mV in `signoff run signoff/integrator.toml` on commit 998daac). In
+       signoff/coder.toml the integrator has its layout key, so step, step_linearity and every
+       other coder bench simulate its extracted netlist at every corner, and both configurations
+       fail when that netlist is missing. The model's step comparison waits for the model.
+       Covered now, except that comparison.
    * - R1
      - Kit flip-flops at transistor level stalled ngspice ('Timestep too small') and made the
        step deck cost 16.6 CPU-s a clock at tt.
@@ -155,8 +160,10 @@ column says which test or run covers it and which part is still to come.
    * - R7
      - The drawn core's LVS would meet the OTA's estimated wire loads.
      - blocks the core's LVS
-     - A bare OTA for the core and a wrapper with the wire loads for the ota bench.
-     - Waits for the drawn core.
+     - The OTA is bare, and the ota bench puts spice/ota_wiring.spice beside it, on the
+       OTA's outputs and its loaded inner nodes, which the bare OTA brings out as ports.
+     - The core's LVS in signoff/integrator.toml, a match of 341 devices and 17 ports on commit
+       998daac; the ota bench's figures were unchanged by the split at tt. Covered now.
    * - R8
      - The flow's slack would leave the CMP to SEL_M2 path untimed.
      - false flow rows

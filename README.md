@@ -67,7 +67,12 @@ caught in that run.
 
 Outside CI, `make crossings` (doc/crossings.txt) ran the blocks' shortest benches at five
 crossings. The step, OTA and comparator rows hold there, but the clock generator misses its gap
-and lead rows at four of them, which stays open in signoff/pending.
+and lead rows at four of them, which stays open in signoff/pending. `make crossings-linearity`
+(doc/crossings_linearity.txt) gave step_linearity 0.058% and 0.055% at ss and ff with 85 C and
+1.14 V. `make overload CORNER=tt` (doc/overload_tt.txt) drove 400 Hz at 0.6 V differential for
+half a period: y followed to 0.602 V, the loop tracked again from the first clock back within the
+swing, and none of its 1,379 decisions went wrong. These three ran on the schematics of commit
+adec5a6, before the core was drawn.
 
 ## Pins
 
@@ -90,11 +95,16 @@ and lead rows at four of them, which stays open in signoff/pending.
 |---|---|---|
 | dm_coder | spice/dm_coder.spice | top level, wiring only |
 | integrator | spice/integrator.spice | switches, C_I, reset ties to VCMI and VCM, ota and parcel_array |
-| ota | spice/ota.spice | PMOS-input folded cascode with gain-boosted NMOS cascodes, SC CMFB and its reset preset (port RST) |
+| ota | spice/ota.spice | PMOS-input folded cascode with gain-boosted NMOS cascodes, SC CMFB and its reset preset (port RST); bare, with its loaded inner nodes as ports |
+| ota_wiring | spice/ota_wiring.spice | the OTA's estimated wire loads, for the ota bench only |
 | parcel_array | spice/parcel_array.spice | 2 x (25 + 49) cap_cmim units of 2.5 x 2.5 um, one instance each |
 | comparator | spice/comparator.spice | SC subtractor, PMOS preamp, StrongARM and SR latch |
 | clockgen | spice/clockgen.spice | non-overlapping phases, early phases, strobe, drivers |
 | dm_logic | spice/dm_logic.spice, spice/dm_ctrl_cosim.inc | simulation view of rtl/dm_ctrl.sv: bridges, d_cosim with Icarus, kit buffers on every output |
+
+The integrator is drawn (see Layout below), so every coder bench and the core's own bench
+simulate its extracted netlist. The other blocks are simulated on their schematics with estimated
+wire loads.
 
 The logic is written once, as rtl/dm_ctrl.sv (bit select, SEL_M2 latch, BIT register and the
 synchronous count of 12 reset clocks). Every whole-coder deck runs it through ngspice's d_cosim,
@@ -111,12 +121,59 @@ means that everything that failed is on the pending list, which CI prints.
 make coder                  # the whole coder at typical (sine and idle), printing its figures
 make test                   # pytest, the pending list, then signoff run on every configuration
 make step CORNER=ss_cold    # one bench at one corner (step linearity ota idle ramp sine comparator clockgen logic)
+make core-step CORNER=tt    # the drawn core alone, extracted (signoff/integrator.toml)
+make doc/integrator_layout.png
 make crossings              # outside CI: the blocks' shortest benches at the crossings
+make crossings-linearity    # outside CI: step linearity at 85 C and 1.14 V
 make overload CORNER=tt     # outside CI: 400 Hz at 0.6 V differential, then idle
 ```
 
-CI runs `.ci/run`, which installs make and the Python packages in requirements.txt and then
-runs `make test`.
+CI runs `.ci/run`, which installs make and the Python packages in requirements.txt (KLayout's
+among them, for the layout script) and then runs `make test`.
+
+## Layout
+
+The integrator core is drawn by layout/integrator.py, one klayout.db script that reads the
+devices, nets and sizes from spice/integrator.spice and spice/ota.spice and places the kit's
+PCells and standard cells one at a time. The Makefile writes build/gds/integrator.gds, which is
+not committed.
+
+- C_I is two rows of 75 um MIM squares with their trims, one row a side.
+- The parcel array is 12 columns of 13 units of 2.5 um, one parcel side a column, in the column
+  order M2P M2N P1P P1N M2P M2N | M2N M2P P1N P1P M2N M2P, so that each side's centroid lies on
+  the middle line, inside a ring of dummies with both plates on VSS. The odd unit of each side
+  leaves its centroid up to one unit off in the other direction.
+- The OTA's input pair and its sinks are split in halves and placed ABBA.
+- Devices stand in rows. Each terminal reaches its net's Metal3 track in the channel beside the
+  row, and every net has a Metal4 trunk at the left edge, where the ports are labelled.
+  Top-plate nets take the first tracks, with VSS between them and the switched lines.
+
+![Integrator core](doc/integrator_layout.png)
+
+signoff/integrator.toml (kind analog) judges the core alone. DRC runs the kit's KLayout deck,
+LVS matches Magic's extraction with netgen, and the step row runs benches/integrator_step.spice,
+where the phases come from kit inverters with the clock generator's timing at tt and the outputs
+drive a copy of the comparator's subtractor. Magic writes every transistor finger as its own
+device, so layout/merge_fingers.py joins the fingers that share all four terminals before
+simulation. That took the core from 227 to 109 MOS devices and the whole-coder step bench from
+218 to 165 CPU-seconds at tt, with the same step and θ.
+
+`signoff run signoff/integrator.toml` on commit 998daac ended SIGNOFF PASS:
+
+| Figure | Value |
+|---|---|
+| DRC errors (kit deck) | 0 |
+| LVS | 341 devices and 17 ports match |
+| Area | 0.289 mm2 |
+| Extracted wiring capacitance | 3,454 fF |
+| Step, extracted core alone (tt, ss_cold, ff_hot) | 2.065, 2.052, 2.081 mV |
+| Faults caught | parcel_unit_open (LVS), integrator_ci_square (step) |
+
+The step on the extracted core is about 3% above the schematic's 1.99 to 2.01 mV. Magic
+extracts about 0.37 fF between the plates of each 2.5 um parcel unit beside its MIM device,
+which adds to the unit's 9.8 fF, while C_I's squares gain far less in proportion. The row holds
+with 1% to spare at ff_hot. The core's own step bench (`make core-step CORNER=tt`, 21 clocks)
+took 44 CPU-seconds, about 2 CPU-seconds a clock.
 
 ## Simulation cost
 
@@ -143,8 +200,7 @@ start-up.
 ## Open items
 
 signoff/pending lists every row that is not met yet, with its reason, and every part of the
-specification that is not built yet: the Python model, the logic's OpenROAD flow, the drawn
-integrator core and its configuration of kind analog, the planted faults in the layout and in a
-model figure, the clock generator's misses at the crossings, the overload run, the CPU budget and
-the datasheet. CI prints the list before it
-runs signoff.
+specification that is not built yet: the Python model, the logic's OpenROAD flow, the planted
+fault that moves a model figure, the clock generator's misses at the crossings (three attempts
+to mend them are recorded in doc/failures.rst), the CPU budget and the datasheet. CI prints the
+list before it runs signoff.
