@@ -71,8 +71,8 @@ and lead rows at four of them, which stays open in signoff/pending. `make crossi
 (doc/crossings_linearity.txt) gave step_linearity 0.058% and 0.055% at ss and ff with 85 C and
 1.14 V. `make overload CORNER=tt` (doc/overload_tt.txt) drove 400 Hz at 0.6 V differential for
 half a period: y followed to 0.602 V, the loop tracked again from the first clock back within the
-swing, and none of its 1,379 decisions went wrong. These three ran on the schematics of commit
-adec5a6, before the core was drawn.
+swing, and none of its 1,379 decisions went wrong. The crossings ran on the schematics of commit
+bf5ba09 and the other two on those of commit adec5a6, before the core was drawn.
 
 ## Pins
 
