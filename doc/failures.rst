@@ -199,6 +199,11 @@ Benches
 - The first count of wrong decisions flagged one decision at ff_hot, with 0.69 uV at the
   preamplifier. It was the first strobe after reset, where the reset short leaves y at zero and
   the input sits at zero, so it is a tie by construction. That strobe is no longer judged.
+- On the extracted core the idle θ at ff_hot read 2.70%, although the double ones came 47 and
+  49 clocks apart as at tt. Start-up there is 0 clocks, because y and the input both sit at zero
+  through reset, so θ was counted from the release and took in three ones that the comparator
+  decided on ties while INT_RST held y. θ is now counted from INT_RST's fall as well, which gives
+  2.11% on the same record.
 - An idle run whose loop did not settle gave no figure at all, because one error ended the
   measurement. Each figure is now measured on its own, and a missing one fails only its row.
 

@@ -277,6 +277,25 @@ def test_idle_bench_end_to_end():
     assert figures["wrong_decisions"] == 0
 
 
+def test_idle_theta_ignores_ties_during_reset():
+    # the loop is settled from release, but the ties decided while INT_RST holds y give ones
+    theta = 1 / 49
+    bits = idle_bits(theta, 200, offset=0.3)
+    levels = np.concatenate([[0.0], np.cumsum(np.where(bits == 1, -2e-3 * (1 - theta),
+                                                        2e-3 * (1 + theta)))])
+    table = record(levels[:-1], bits[:-1], reset_clocks=12)
+    n = len(table["time"])
+    table["bit"] = np.where(table["time"] < 11 * PERIOD, VDD, np.roll(table["sel"], 10))
+    table["x"] = np.zeros(n)
+    table["y"] = np.where(table["time"] < 12 * PERIOD, 0.0, table["y"])
+    table["rst_n"] = np.where(table["time"] > 0.6 * PERIOD, VDD, 0.0)
+    for name, value in (("out_cm", 0.6), ("vg_cm", 0.3), ("vcm", 0.6), ("vcmi", 0.3)):
+        table[name] = np.full(n, value)
+    figures = measure.idle_loop(table, VDD)
+    assert figures["startup_clocks"] == 0
+    assert figures["theta_pct"] == pytest.approx(100 * theta, rel=0.08)
+
+
 # OVERLOAD
 
 def test_recovery_clocks_known_answer():
