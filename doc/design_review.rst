@@ -155,8 +155,9 @@ column says which test or run covers it and which part is still to come.
      - CI over 30 minutes
      - Each bench is as short as its figure allows. The cost a clock and CI's wall time are
        given in the README.
-     - README, Simulation cost: 4.4 to 4.5 CPU-s a clock and 49 minutes of CI on 8 cores.
-       Still over the budget, so still open.
+     - README, Simulation cost: about 5.7 CPU-s a clock with the extracted core, after its
+       transistor fingers were merged (7.5 before), and 56 minutes and 318 CPU-minutes for the
+       CI run of commit 11eda7a on 8 cores. Still over the budget, so still open.
    * - R7
      - The drawn core's LVS would meet the OTA's estimated wire loads.
      - blocks the core's LVS

@@ -30,23 +30,25 @@ III.
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit bf5ba09 (`signoff run
-signoff/coder.toml`, SIGNOFF OPEN after 49 minutes on 8 cores), from transistor-level simulation
-of the schematics with estimated wire loads. No layout is drawn yet, so none is extracted. Every
-whole-coder transient of that run reached its end, and no closed-loop decision went against the
-preamplifier's sign.
+Every figure below is from `.ci/run` on a clean clone of commit 11eda7a (`signoff run` on
+signoff/coder.toml and signoff/integrator.toml, SIGNOFF OPEN and SIGNOFF PASS after 56 minutes on
+8 cores), from transistor-level simulation. The integrator is its extracted netlist in every
+whole-coder bench, and the OTA, comparator, clock generator and logic buffers are schematics with
+estimated wire loads. Every whole-coder transient of that run reached its end, and no
+closed-loop decision went against the preamplifier's sign.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| step (mV) | 1.9 to 2.1 | 1.999 | 1.992 | 2.008 | met |
-| theta (%) | 1.0 to 3.0 | 2.043 | 2.041 | 2.045 | met |
-| theta_mismatch (%) | 1.0 to 3.0, 30 samples at tt | 1.69 to 2.24 | | | met |
-| step_linearity (%) | at most 2.0 | 0.038 | 0.031 | 0.044 | met |
-| ramp_track (σ) | at most 2.5 | 1.69 | 1.74 | 1.69 | met |
-| sine_track (σ) | at most 2.5 | 1.70 | | | met |
-| idle_theta (%) | 1.0 to 3.0 | 2.041 | 2.041 | 2.058 | met |
+| step (mV), whole coder | 1.9 to 2.1 | 2.064 | 2.051 | 2.080 | met |
+| step (mV), extracted core alone | 1.9 to 2.1 | 2.065 | 2.052 | 2.081 | met |
+| theta (%) | 1.0 to 3.0 | 2.109 | 2.110 | 2.111 | met |
+| theta_mismatch (%) | 1.0 to 3.0, 30 samples at tt | 1.68 to 2.59 | | | met |
+| step_linearity (%) | at most 2.0 | 0.069 | 0.043 | 0.103 | met |
+| ramp_track (σ) | at most 2.5 | 1.70 | 1.74 | 1.68 | met |
+| sine_track (σ) | at most 2.5 | 1.71 | | | met |
+| idle_theta (%) | 1.0 to 3.0 | 2.113 | 2.092 | 2.110 | met |
 | startup (clocks) | at most 20 | 12 | 13 | 0 | met |
-| power (uW) | at most 200 | 90.4 | | | met |
+| power (uW) | at most 200 | 90.7 | | | met |
 | ota_pm (deg) | at least 60 | 80.0 | 81.5 | 77.6 | met |
 | ota_cm_pm (deg) | at least 60 | 91.5 | 93.1 | 92.6 | met |
 | ota_dc_gain (dB) | at least 66 | 87.7 | 88.2 | 85.8 | met |
@@ -55,15 +57,18 @@ preamplifier's sign.
 | clock_gap_min, clock_gap_max (ns) | 15 to 25 | 17.97 to 22.01 | 18.32 to 22.69 | 18.16 to 22.23 | met |
 | clock_early_min, clock_early_max (ns) | 3 to 5 | 3.99 to 4.01 | 4.28 to 4.33 | 4.04 to 4.05 | met |
 | reset_clocks (whole coder, idle bench) | 12 | 12 | 12 | 12 | met |
-| idle, ramp and sine wrong decisions | 0 | 0 of 288, 0 of 200, 0 of 320 | 0, 0 | 0, 0 | met |
+| idle, ramp and sine wrong decisions | 0 | 0 of 288, 0 of 200, 0 of 320 | 0 of 288, 0 of 200 | 0 of 288, 0 of 200 | met |
 | logic_failures, logic_reset_unknowns | 0 | 0, 0 | | | met |
+| DRC errors, LVS (integrator) | 0, match | 0, 341 devices and 17 ports | | | met |
 | idle_noise, model_step, flow rows | | | | | open: not built yet |
 
 The startup count runs from RST_N's release, and INT_RST holds the integrator for the first 12
 of those clocks. At ff_hot the loop and both common modes are within their bands from release
-on. In the 30 mismatch samples θ spreads from 1.69 to 2.24%, about the 0.18% σ of the budget.
-The two planted faults (one C_I square left out, and a reset count of 13 in the RTL) are both
-caught in that run.
+on. In the 30 mismatch samples θ spreads from 1.68 to 2.59% on the extracted core.
+With the extracted core the step is about 3% larger than on the schematic (see Layout). The
+three planted faults are caught in that run: a reset count of 13 in the RTL by logic_failures,
+one C_I square left out of the core by its step row (2.22 to 2.25 mV), and four parcel columns
+whose straps stop one unit short by LVS.
 
 Outside CI, `make crossings` (doc/crossings.txt) ran the blocks' shortest benches at five
 crossings. The step, OTA and comparator rows hold there, but the clock generator misses its gap
@@ -177,14 +182,18 @@ took 44 CPU-seconds, about 2 CPU-seconds a clock.
 
 ## Simulation cost
 
-The whole coder (255 PSP transistors, 86 of them in the clock generator, 243 MIM capacitors, and
-the RTL in d_cosim) costs about 4.4 CPU-seconds a clock in ngspice 45. The step bench, 28.9
-clocks from power-up, took 128, 128 and 124 CPU-seconds at tt, ss_cold and ff_hot (`signoff sim
-signoff/coder.toml step --corner X --samples 0` on commit 61fa4d8, the three runs side by side
-while the end of a CI run used two to five other cores). The CI run on commit bf5ba09 simulated about 3,500
-whole-coder clocks in 265 CPU-minutes, 4.5 CPU-seconds a clock on average, and took 49 minutes on
-8 cores. That is over the plan of 3 CPU-seconds a clock and 30 minutes, and stays open in
-signoff/pending.
+The whole coder is 255 PSP transistors on the schematics, 86 of them in the clock generator, with
+243 MIM capacitors and the RTL in d_cosim. Since the integrator is drawn, its part is the
+extracted netlist: 109 MOS devices once the fingers are merged, the same MIM capacitors and 912
+wiring capacitors, 848 of them between signal nets. The step bench, 28.9 clocks from power-up,
+took 165 CPU-seconds at tt on the extracted core (5.7 a clock, `signoff sim signoff/coder.toml
+step --corner tt --samples 0` on the working tree of commit 9fb81f2, before the finger areas were
+split by side). On the schematics it took 128, 128 and 124 CPU-seconds at tt, ss_cold and ff_hot
+(commit 61fa4d8), and with Magic's fingers unmerged 218 at tt. The idle bench, 300 clocks after the clock starts, took
+5,106 CPU-seconds for its three corners side by side, about 5.7 a clock (same working tree).
+The CI run of commit 11eda7a spent 318 CPU-minutes and took 56 minutes on 8 cores. That is over
+the plan of 3 CPU-seconds a clock and 30 minutes, and stays open in signoff/pending. The idle
+runs at ss_cold and ff_hot started only after half an hour, so their 30 minutes set the end.
 
 Most of the time goes into the clock edges. In a closed-loop idle run at tt with reltol = 1e-3
 and an event-driven stand-in for the logic, about 460 of the 568 accepted time points of a clock
