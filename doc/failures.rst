@@ -150,6 +150,10 @@ Integrator layout
 - The extracted step is 3.3% above the schematic's (2.064 against 1.999 mV at tt). Magic extracts
   about 0.37 fF between the two plates of each 2.5 um parcel unit beside its MIM device, and this
   adds to the unit's 9.8 fF. The row still holds (2.080 mV at ff_hot against 2.1), with 1% left.
+- In the CI run of commit a5f5a17 the layout fault's build failed and so counted as no catch.
+  The kit's PCell library writes and deletes fixed file names in the temporary folder, and the
+  two faults' copies built the layout at the same time. The script now gives each run its own
+  temporary folder. The CI run of commit 11eda7a had passed the same check.
 - Magic writes every finger as its own transistor, so the extracted core had 227 MOS devices and
   the step bench cost 218 CPU-s at tt against 128 on the schematic. layout/merge_fingers.py joins
   the fingers that share every terminal into one device with ng set and the areas summed, 109

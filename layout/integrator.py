@@ -1,6 +1,9 @@
+import atexit
 import os
 import re
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -8,6 +11,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
 KLAYOUT_PYTHON = os.path.join(PDK, "libs.tech/klayout/python")
 sys.path[:0] = [KLAYOUT_PYTHON, os.path.join(KLAYOUT_PYTHON, "pycell4klayout-api/source/python")]
+
+# The kit's PCell library writes and deletes fixed file names in the temporary folder, so two
+# builds at once (the faults' copies) removed each other's files. Each run gets its own folder.
+tempfile.tempdir = tempfile.mkdtemp(prefix="integrator-pcells-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
 OUTPUT = os.path.join(ROOT, "build/gds/integrator.gds")
