@@ -317,10 +317,7 @@ def idle_loop(table, vdd):
 
     # While INT_RST holds y at zero the comparator decides ties, whose double ones say nothing
     # of theta, so theta waits for the release as well as for start-up.
-    released = crossings(time, table["int_rst"], vdd / 2, rising=False)
-    if len(released) == 0:
-        raise MeasureError("INT_RST never falls")
-    first = max(start + clocks, int(np.searchsorted(instants, released[-1])))
+    first = max(start + clocks, after_reset(table, instants, vdd))
     theta = theta_from_double_ones(bits[first:])
     return {"startup_clocks": clocks, "theta_pct": theta * 100,
             "idle_clocks": len(bits) - start - clocks}
