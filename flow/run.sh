@@ -45,7 +45,7 @@ violations=$(sed -n 's/.*Number of violations = \([0-9][0-9]*\).*/\1/p' "$route_
 [[ -n $violations ]] || { echo "no violation count in $route_log" >&2; exit 1; }
 drc_report=$work/reports/ihp-sg13g2/dm_ctrl/base/5_route_drc.rpt
 [[ -f $drc_report ]] || { echo "the router wrote no $drc_report" >&2; exit 1; }
-listed=$(grep -c 'violation type' "$drc_report" || true)
+listed=$(grep -c '^violation type' "$drc_report" || true)
 (( listed == violations )) || {
     echo "the router counted $violations violations and listed $listed" >&2
     exit 1
