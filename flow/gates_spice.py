@@ -1,5 +1,3 @@
-"""Turn the flow's gate netlist into the dm_logic subcircuit at transistor level."""
-
 import argparse
 import re
 from pathlib import Path
