@@ -213,3 +213,22 @@ Benches
 
 - `.tran 1n` limits ngspice's largest step to 1 ns, so the whole coder took about 2,800 points a
   clock. The transient decks now give the largest step explicitly.
+
+Logic flow
+----------
+
+- Sizing the die from a core utilisation stopped the kit's power grid (PDN-0185), because its
+  TopMetal1 straps need a core of about 54 um. The die is now fixed at 100 x 100 um with a
+  60 um core.
+- With PH2's fall taken right on CLK's rise, the hold check from the SEL_M2 latch to the BIT
+  register failed by 0.092 ns at the fast corner. The flow's hold repair put in a delay cell,
+  which leaves 0.143 ns.
+- ORFS reads ABC's clock period from the SDC only under the name clk_period. Under another name
+  synthesis got a period of 0.
+- A port-to-port set_max_delay from CMP to SEL_M2 matched no path, because the timer splits
+  paths at the transparent latch. The 4 ns budget is now an input delay of 8 ns on CMP and
+  TEST_BIT after CLK's fall and an output delay on SEL_M2 against PH2, which rises 12 ns after
+  CLK's fall.
+- `check_setup -unconstrained_endpoints` did not report a SEL_M2 that had only a maximum delay,
+  and `report_checks -unconstrained` leaves such paths out of its summary. The flow script asks
+  for each endpoint by name.
