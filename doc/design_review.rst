@@ -168,5 +168,13 @@ column says which test or run covers it and which part is still to come.
    * - R8
      - The flow's slack would leave the CMP to SEL_M2 path untimed.
      - false flow rows
-     - PH2 declared as a clock, 4 ns from CMP and TEST_BIT to SEL_M2.
-     - Waits for the logic's flow. In the simulation view the path takes 1.8 ns at tt.
+     - PH2 is a clock with CLK's period, so the SEL_M2 latch is timed, hold included. CMP and
+       TEST_BIT arrive 8 ns after CLK's fall and SEL_M2 is due at PH2's rise 12 ns after it,
+       with a buf_2 input as its load, which leaves the logic 4 ns. The flow script asks every
+       endpoint for its constraint and fails on one that has none.
+     - flow_slack_slow and flow_slack_fast, met with 0.422 and 0.143 ns (both hold checks)
+       and 0 routing violations (`signoff sim signoff/coder.toml flow` on commit 89d10bd).
+       SEL_M2 is valid 2.83 ns (slow) and 3.48 ns (fast) ahead of PH2. `make gates-step`
+       (doc/gates_step_tt.txt) ran the routed gates at transistor level in the whole coder's
+       step bench at tt and gave the RTL's step, 2.064 mV and θ 2.109%. In the simulation view
+       the path takes 1.8 ns at tt. Covered now.
