@@ -1,0 +1,152 @@
+#!/usr/bin/env python3
+
+import argparse
+import math
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, ROOT)
+
+import measure  # noqa: E402
+from model import coder  # noqa: E402
+
+FIGURE_SIZE = (6.4, 3.2)
+DPI = 100
+FS = 1.024e6
+
+
+def save(figure, path, source):
+    figure.text(0.99, 0.01, source, ha="right", va="bottom", fontsize=6, color="gray")
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    print(f"wrote {path}")
+
+
+# TRANSISTOR RUNS
+
+def release_time(table, run):
+    high = table["int_rst"] > table["int_rst"].max() / 2
+    falls = np.nonzero(high[:-1] & ~high[1:])[0]
+    if falls.size == 0:
+        raise measure.MeasureError(f"{run}: INT_RST never falls")
+    return table["time"][falls[-1] + 1]
+
+
+def step_plot(run, path, source):
+    table = measure.read_table(os.path.join(run, "step.dat"), ["clk", "y", "sel", "int_rst"])
+    start = release_time(table, run) - 2 / FS
+    window = table["time"] >= start
+    time = (table["time"][window] - start) * 1e6
+    figure, axis = plt.subplots(figsize=FIGURE_SIZE)
+    axis.plot(time, table["y"][window] * 1e3, linewidth=0.8, label="y = OUTP - OUTN")
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("y (mV)")
+    # switching spikes of a few ns would set the scale, so it follows the settled levels
+    low, high = np.percentile(table["y"][window] * 1e3, [2, 98])
+    axis.set_ylim(low - 1, high + 1)
+    select = axis.twinx()
+    select.plot(time, table["sel"][window], color="tab:orange", linewidth=0.6, label="SEL_M2")
+    select.plot(time, table["int_rst"][window], color="tab:gray", linewidth=0.6, label="INT_RST")
+    select.set_ylabel("logic (V)")
+    lines = axis.get_lines() + select.get_lines()
+    axis.legend(lines, [line.get_label() for line in lines], loc="center left", fontsize=7)
+    axis.set_title("Open-loop step, SEL_M2 alternating", fontsize=9)
+    save(figure, path, source)
+
+
+def idle_plot(run, path, source, clocks=150):
+    table = measure.read_table(os.path.join(run, "idle.dat"),
+                               ["clk", "rst_n", "y", "x", "bit", "int_rst"])
+    vdd = float(np.median(table["vsup"][-100:])) if "vsup" in table else 1.2
+    instants, period = measure.clock_instants(table, vdd)
+    first = measure.after_reset(table, instants, vdd)
+    instants = instants[first:first + clocks]
+    y = measure.sample(table["time"], table["y"], instants) * 1e3
+    bits = measure.logic_level(measure.sample(table["time"], table["bit"], instants), vdd)
+    clock = np.arange(len(instants))
+
+    figure, (axis, lower) = plt.subplots(2, 1, figsize=(6.4, 3.6), sharex=True,
+                                         gridspec_kw={"height_ratios": [3, 1]})
+    axis.step(clock, y, where="post", linewidth=0.8)
+    axis.set_ylabel("y at the strobe (mV)")
+    axis.set_title("Idle channel after INT_RST falls, input at VCM", fontsize=9)
+    lower.step(clock, bits, where="post", color="tab:gray", linewidth=0.8)
+    lower.set_ylabel("BIT")
+    lower.set_yticks([0, 1])
+    lower.set_xlabel("clock after INT_RST falls")
+    save(figure, path, source)
+
+
+# MODEL
+
+def spectrum_plot(parameters, path, source):
+    p = coder.load(parameters)
+    idle = coder.simulate(p, np.zeros(coder.CLOCKS))
+    freq, power = coder.spectrum(idle, p.fs_hz)
+    full_scale = coder.full_scale_v(p) ** 2 / 2
+    shown = (freq > 0) & (freq <= 100e3)
+    figure, axis = plt.subplots(figsize=FIGURE_SIZE)
+    axis.semilogx(freq[shown], 10 * np.log10(power[shown] / full_scale + 1e-30), linewidth=0.5)
+    axis.axvspan(*coder.BAND_HZ, color="tab:green", alpha=0.15, label="300 to 3400 Hz")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("power per bin (dB FS)")
+    axis.set_ylim(-200, 0)
+    axis.legend(loc="upper left", fontsize=7)
+    in_band = 10 * math.log10(coder.band_power(idle, p.fs_hz) / full_scale)
+    axis.set_title(f"Idle spectrum, model at {p.corner}, in band {in_band:.1f} dB FS", fontsize=9)
+    save(figure, path, source)
+
+
+def snr_plot(parameters, path, source, levels_db=range(-60, 1, 5)):
+    p = coder.load(parameters)
+    full_scale = coder.full_scale_v(p)
+    clock = np.arange(coder.CLOCKS)
+    tone = np.sin(2 * math.pi * coder.TONE_HZ * clock / p.fs_hz)
+    snr = []
+    for level in levels_db:
+        decoded = coder.simulate(p, full_scale * 10 ** (level / 20) * tone)
+        freq, power = coder.spectrum(decoded, p.fs_hz)
+        near = np.abs(freq - coder.TONE_HZ) <= coder.TONE_GUARD_BINS * freq[1]
+        band = (freq >= coder.BAND_HZ[0]) & (freq <= coder.BAND_HZ[1]) & ~near
+        snr.append(10 * math.log10(power[near].sum() / power[band].sum()))
+    figure, axis = plt.subplots(figsize=FIGURE_SIZE)
+    axis.plot(list(levels_db), snr, marker="o", markersize=3)
+    axis.set_xlabel("800 Hz input level (dB below overload)")
+    axis.set_ylabel("SNR in 300 to 3400 Hz (dB)")
+    axis.grid(True, linewidth=0.3)
+    axis.set_title(f"SNR against level, model at {p.corner}", fontsize=9)
+    save(figure, path, source)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Datasheet plots from a run folder of signoff sim")
+    parser.add_argument("--runs", required=True, help="signoff sim --out folder with step and idle at tt")
+    parser.add_argument("--model", required=True, help="signoff sim --out folder with the model at tt")
+    parser.add_argument("--source", required=True, help="the run named under each plot")
+    parser.add_argument("--out", default=os.path.join(ROOT, "doc"))
+    arguments = parser.parse_args(argv)
+    try:
+        step_plot(os.path.join(arguments.runs, "spec", "step", "tt"),
+                  os.path.join(arguments.out, "step_tt.png"), arguments.source)
+        idle_plot(os.path.join(arguments.runs, "spec", "idle", "tt"),
+                  os.path.join(arguments.out, "idle_tt.png"), arguments.source)
+        parameters = os.path.join(arguments.model, "spec", "model", "tt", "parameters.json")
+        spectrum_plot(parameters, os.path.join(arguments.out, "idle_spectrum_tt.png"), arguments.source)
+        snr_plot(parameters, os.path.join(arguments.out, "snr_800_tt.png"), arguments.source)
+    except (measure.MeasureError, OSError, ValueError) as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
