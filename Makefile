@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BUILT := build/dm_ctrl.vvp build/extracted/integrator_merged.spice
 
-.PHONY: all coder test pytest signoff pending clean core-step crossings crossings-linearity overload gates-step doc-plots $(BENCHES)
+.PHONY: all coder test pytest signoff pending clean core-step crossings crossings-linearity overload gates-step doc-plots noise-budget $(BENCHES)
 
 all: test
 
@@ -81,6 +81,12 @@ doc-plots: $(BUILT)
 	signoff sim signoff/coder.toml step idle model --corner tt --samples 0 -j 3 --out build/doc_runs
 	$(PYTHON) doc/plots.py --runs build/doc_runs --model build/doc_runs \
 		--source "make doc-plots, commit $$(git rev-parse --short HEAD)"
+
+# the model's idle noise, source by source, at the three corners
+noise-budget: $(BUILT)
+	signoff sim signoff/coder.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/budget_runs
+	$(PYTHON) doc/plots.py --budget doc/noise_budget.txt --model build/budget_runs \
+		--source "make noise-budget, commit $$(git rev-parse --short HEAD)"
 
 test: pytest pending signoff
 
