@@ -41,13 +41,28 @@ column says which test or run covers it and which part is still to come.
        decisions flip.
      - costs margin
      - The comparator is held to 80 uV rms with about 2 pF sampling capacitors a side.
-     - The comparator's own .noise estimate now, 69 uV at tt and 77 uV at ff_hot (a run outside
-       CI), with the StrongARM's own noise not simulated. The idle_noise row waits for the model.
+     - idle_noise at every corner: the model bench estimates the comparator from .noise of the
+       preamplifier and kT/C of the sampling capacitors read from the netlist, 72.9, 63.4 and
+       83.9 uV at tt, ss_cold and ff_hot, so ff_hot is 5% over the 80 uV budget. Alone it puts
+       1.05e-9, 0.88e-9 and 1.19e-9 V2 in band (doc/noise_budget.txt), and idle_noise is met
+       with 77.6, 78.2 and 76.7 dB (`signoff sim signoff/coder.toml model` on commit a958f26).
+       The model's test of in-band noise against comparator noise derives 1.37e-5 V2 for each
+       volt rms and matches the 2.1e-9 and 1.1e-9 V2 of this case within 10%. The planted
+       fault comparator_sampling_small (a dropped zero in both sampling capacitors) read 59.0 to
+       61.8 dB there in a run outside CI with the patch on a copy. The StrongARM's own noise is
+       not simulated. Covered now.
    * - D4
      - Idle tones and 1/f noise were under-counted in the noise budget.
      - costs margin
      - Tones carried at 1.0e-9 V2 for any θ from 1 to 3%, one switching scheme in every line.
-     - Waits for the model and its idle-spectrum tests.
+     - The model's tests find the tone lines l = 1 to 5, N, 2N and 3N within one FFT bin of
+       |Q[l(1-θ)/2]|fs at θ just above 1/49 and at 2.86%, with powers within 20% of
+       2σ²/(π²l²), and the in-band sum within 10% of 5.2e-10 and 1.0e-9 V2. With the noise
+       sources on, the idle pattern is scrambled and the tones no longer add on top: at θ =
+       2.86% the whole model gives the same 2.3e-9 V2 as at 1/49 on the budget's parameters.
+       The model carries 1/f noise both through the parcels and directly at the output in
+       PH1, 12.2 K in band against the 9.6 K of the budget. idle_noise is met at every corner
+       (see D3). Covered now.
    * - D5
      - Counting ones over 240 clocks resolves θ only in steps of 0.83%.
      - false figure
