@@ -30,9 +30,12 @@ III.
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit 11eda7a (`signoff run` on
-signoff/coder.toml and signoff/integrator.toml, SIGNOFF OPEN and SIGNOFF PASS after 56 minutes on
-8 cores), from transistor-level simulation. The integrator is its extracted netlist in every
+The transistor figures below are from `.ci/run` on a clean clone of commit 11eda7a (`signoff run`
+on signoff/coder.toml and signoff/integrator.toml, SIGNOFF OPEN and SIGNOFF PASS after 56 minutes on
+8 cores), from transistor-level simulation. The circuits and decks have not changed since. The
+model and flow rows are from `signoff sim signoff/coder.toml model flow --corner
+tt,ss_cold,ff_hot --samples 0` on commit a958f26. doc/datasheet.rst has the same table with the
+source of every figure, the noise budget and the plots. The integrator is its extracted netlist in every
 whole-coder bench, and the OTA, comparator, clock generator and logic buffers are schematics with
 estimated wire loads. Every whole-coder transient of that run reached its end, and no
 closed-loop decision went against the preamplifier's sign.
@@ -60,15 +63,22 @@ closed-loop decision went against the preamplifier's sign.
 | idle, ramp and sine wrong decisions | 0 | 0 of 288, 0 of 200, 0 of 320 | 0 of 288, 0 of 200 | 0 of 288, 0 of 200 | met |
 | logic_failures, logic_reset_unknowns | 0 | 0, 0 | | | met |
 | DRC errors, LVS (integrator) | 0, match | 0, 341 devices and 17 ports | | | met |
-| idle_noise, model_step, flow rows | | | | | open: not built yet |
+| idle_noise (dB below full scale), model | at least 70 | 77.6 | 78.2 | 76.7 | met |
+| idle_noise_stretch (dB), model, stretch | at least 76 | 77.6 | 78.2 | 76.7 | met |
+| snr_800 (dB), model, stretch | at least 62 | 67.9 | 68.2 | 67.8 | met |
+| model_step (%), model against the extracted core | at most 3 | 0.46 | 0.41 | 0.52 | met |
+| flow_slack_slow, flow_slack_fast (ns) | at least 0 | 0.422, 0.143 | | | met |
+| flow_violations | 0 | 0 | | | met |
 
 The startup count runs from RST_N's release, and INT_RST holds the integrator for the first 12
 of those clocks. At ff_hot the loop and both common modes are within their bands from release
 on. In the 30 mismatch samples θ spreads from 1.68 to 2.59% on the extracted core.
 With the extracted core the step is about 3% larger than on the schematic (see Layout). The
-three planted faults are caught in that run: a reset count of 13 in the RTL by logic_failures,
+three planted faults of that run are caught: a reset count of 13 in the RTL by logic_failures,
 one C_I square left out of the core by its step row (2.22 to 2.25 mV), and four parcel columns
-whose straps stop one unit short by LVS.
+whose straps stop one unit short by LVS. The fourth, the comparator's sampling capacitors with a
+zero dropped, came later with the model, and read 59.0 to 61.8 dB of idle noise in a run outside
+CI with the patch on a copy.
 
 Outside CI, `make crossings` (doc/crossings.txt) ran the blocks' shortest benches at five
 crossings. The step, OTA and comparator rows hold there, but the clock generator misses its gap
@@ -118,19 +128,24 @@ self-checking testbench and the Icarus reset test.
 
 ## Use
 
-The sign-off tool `signoff` must be on the PATH, with ngspice, Icarus Verilog and the IHP SG13G2
-kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
+The sign-off tool `signoff` must be on the PATH, with ngspice, Icarus Verilog, OpenROAD and
+Yosys, the IHP SG13G2 kit under `$PDK_ROOT` and OpenROAD-flow-scripts under `$FLOW_HOME`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list, which CI prints.
 
 ```
 make coder                  # the whole coder at typical (sine and idle), printing its figures
 make test                   # pytest, the pending list, then signoff run on every configuration
-make step CORNER=ss_cold    # one bench at one corner (step linearity ota idle ramp sine comparator clockgen logic)
+make step CORNER=ss_cold    # one bench at one corner (step linearity ota idle ramp sine comparator clockgen logic model flow)
 make core-step CORNER=tt    # the drawn core alone, extracted (signoff/integrator.toml)
 make doc/integrator_layout.png
 make crossings              # outside CI: the blocks' shortest benches at the crossings
 make crossings-linearity    # outside CI: step linearity at 85 C and 1.14 V
 make overload CORNER=tt     # outside CI: 400 Hz at 0.6 V differential, then idle
+make model CORNER=ff_hot    # the model bench at one corner
+make flow                   # the logic's OpenROAD flow and its slacks
+make gates-step             # outside CI: the routed gates at transistor level in the step bench
+make doc-plots              # the datasheet's plots from the step, idle and model runs at tt
+make noise-budget           # the model's idle noise source by source (doc/noise_budget.txt)
 ```
 
 CI runs `.ci/run`, which installs make and the Python packages in requirements.txt (KLayout's
@@ -206,10 +221,33 @@ chosen on that closed-loop count. The idle bench keeps 300 clocks because θ fro
 six idle periods of 49 clocks, and the sine bench 320 clocks for one full period of 3.2 kHz after
 start-up.
 
+## Model
+
+model/coder.py is the coder's error-budget model in numpy and scipy. It runs the loop clock by
+clock with the parcel charges from the capacitors and the reference, C_I, the OTA's finite gain
+as a leak, the parcel units' mismatch, the parcels' sampled kT/C, the OTA's sampled white and 1/f
+noise and the comparator's input-referred noise, each source seeded. The bit stream is decoded by
+an ideal matched integrator and a 300 to 3400 Hz band, over 2^22 clocks.
+
+The command bench `model` (model/bench.py) sets the model's parameters at each corner from its own
+simulations through signoff's header and netlist: the extracted core's step and θ, the OTA's gain
+and .noise with its loop gain, and the comparator's preamplifier .noise with the kT/C of its
+sampling capacitors. Each noise figure is an estimate from .noise. The capacitances come from the
+netlist, with the capacitance that the extraction puts between each parcel's plates, and the
+model's step is compared with the transistors' (model_step). tests/test_model.py checks the
+model against known answers: the idle tones and their powers at two values of θ, granular noise,
+the comparator's term, kT/C, OTA and 1/f noise, the step and slope overload.
+
+## Logic flow
+
+flow/run.sh runs the kit's stock OpenROAD flow on rtl/dm_ctrl.sv with the slow and fast Liberty
+corners and a 5% derate, then times the routed result at each corner and reads the router's
+violation count. flow/dm_ctrl.sdc times PH2 as a clock, so the SEL_M2 latch is timed, and gives
+CMP and TEST_BIT 4 ns to reach SEL_M2 before PH2 rises. The script fails on any endpoint that
+has no constraint. The routed logic is 34 cells.
+
 ## Open items
 
-signoff/pending lists every row that is not met yet, with its reason, and every part of the
-specification that is not built yet: the Python model, the logic's OpenROAD flow, the planted
-fault that moves a model figure, the clock generator's misses at the crossings (three attempts
-to mend them are recorded in doc/failures.rst), the CPU budget and the datasheet. CI prints the
-list before it runs signoff.
+signoff/pending lists every row that is not met yet, with its reason: the clock generator's
+misses at the crossings (three attempts to mend them are recorded in doc/failures.rst) and the
+CPU budget. CI prints the list before it runs signoff.
