@@ -20,7 +20,7 @@ class MeasureError(Exception):
 
 # WAVEFORM FILES
 
-def read_table(path, columns):
+def read_table(path, columns, scale="time"):
     """Read an ngspice wrdata file (single scale, vector names) and return the named columns."""
     if not os.path.isfile(path):
         raise MeasureError(f"no waveform file {path}")
@@ -37,15 +37,15 @@ def read_table(path, columns):
                 rows.append([float(field) for field in fields])
             except ValueError:
                 raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-    if not header or header[0] != "time":
-        raise MeasureError(f"{path}: the first column is not time")
+    if not header or header[0] != scale:
+        raise MeasureError(f"{path}: the first column is not {scale}")
     if len(rows) < 2:
         raise MeasureError(f"{path}: fewer than two rows")
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value is not finite")
     if np.any(np.diff(data[:, 0]) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
+        raise MeasureError(f"{path}: {scale} runs backwards")
     table = {name: data[:, index] for index, name in enumerate(header)}
     missing = [name for name in columns if name not in table]
     if missing:

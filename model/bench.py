@@ -203,6 +203,18 @@ def side_mean(values, what):
     return sum(values) / len(values)
 
 
+def plate_pairs(flat, pairs, corner, temp, what):
+    """Mean capacitance of one side over the (top, bottom) net pairs, and every unit's area."""
+    sides, unit_areas = [], []
+    for top, bottom in pairs:
+        devices, wiring, areas = between(flat, top, bottom, corner, temp)
+        if not areas:
+            raise BenchError(f"{what}: no cap_cmim between {top} and {bottom}")
+        sides.append(devices + wiring)
+        unit_areas += areas
+    return side_mean(sides, what), unit_areas
+
+
 def integrator_capacitances(subckts, corner, temp):
     """Parcels, C_I and the wiring at the virtual grounds, one side each, in F.
 
@@ -213,21 +225,9 @@ def integrator_capacitances(subckts, corner, temp):
     result = {}
     unit_areas = []
     for parcel, pairs in PARCELS.items():
-        sides = []
-        for top, bottom in pairs:
-            devices, wiring, areas = between(flat, top, bottom, corner, temp)
-            if not areas:
-                raise BenchError(f"no cap_cmim between {top} and {bottom}")
-            sides.append(devices + wiring)
-            unit_areas += areas
-        result[f"c_{parcel}_f"] = side_mean(sides, f"parcel {parcel}")
-    sides = []
-    for virtual, output in INTEGRATING:
-        devices, wiring, areas = between(flat, virtual, output, corner, temp)
-        if not areas:
-            raise BenchError(f"no cap_cmim between {virtual} and {output}")
-        sides.append(devices + wiring)
-    result["c_i_f"] = side_mean(sides, "C_I")
+        result[f"c_{parcel}_f"], areas = plate_pairs(flat, pairs, corner, temp, f"parcel {parcel}")
+        unit_areas += areas
+    result["c_i_f"], _ = plate_pairs(flat, INTEGRATING, corner, temp, "C_I")
     wiring = [wiring_at(flat, virtual, {output}) for virtual, output in INTEGRATING]
     result["c_vg_wiring_f"] = sum(wiring) / len(wiring)
     if max(unit_areas) > 1.001 * min(unit_areas):
@@ -240,13 +240,8 @@ def integrator_capacitances(subckts, corner, temp):
 def sampling_capacitance(subckts, corner, temp):
     """The comparator's sampling capacitor, one side, in F."""
     flat = flatten(subckts, "comparator")
-    sides = []
-    for top, bottom in SAMPLING:
-        devices, wiring, areas = between(flat, top, bottom, corner, temp)
-        if not areas:
-            raise BenchError(f"no cap_cmim between {top} and {bottom} in the comparator")
-        sides.append(devices + wiring)
-    return side_mean(sides, "comparator sampling capacitors")
+    capacitance, _ = plate_pairs(flat, SAMPLING, corner, temp, "comparator sampling capacitors")
+    return capacitance
 
 
 def check_model_card(pdk_root):
@@ -587,34 +582,15 @@ def printed(text, names, where):
 
 
 def read_frequency_table(path, columns):
-    if not os.path.isfile(path):
-        raise BenchError(f"no noise or loop file {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(header):
-                raise BenchError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise BenchError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-    if not header or header[0] != "frequency":
-        raise BenchError(f"{path}: the first column is not frequency")
-    if len(rows) < 4:
+    try:
+        table = measure.read_table(path, columns, scale="frequency")
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from None
+    frequency = table["frequency"]
+    if len(frequency) < 4:
         raise BenchError(f"{path}: fewer than four rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise BenchError(f"{path}: a value is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0) or data[0, 0] <= 0:
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise BenchError(f"{path}: frequency is not positive and rising")
-    table = {name: data[:, index] for index, name in enumerate(header)}
-    missing = [name for name in columns if name not in table]
-    if missing:
-        raise BenchError(f"{path}: no column {', '.join(missing)}")
     return table
 
 
