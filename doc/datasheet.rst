@@ -1,0 +1,441 @@
+ottslope delta-modulation coder
+===============================
+
+The ottslope coder turns a differential voiceband signal into a one-bit stream at 1.024 MHz. It
+is a single-integration delta modulator for a wearable health patch that records heart, lung and
+speech sounds, and the patch's digital core decodes and filters the stream. It is built on the
+IHP SG13G2 kit's sg13_lv devices and runs from 1.14 to 1.26 V over -20 to 85 C.
+
+The integrator is a charge-parceling switched-capacitor integrator. Every clock adds a +1 parcel
+of 25 MIM units, and every one bit removes a -2 parcel of 49 units. The mean step σ is 2.0 mV
+differential, and the up and down steps differ by a planned asymmetry θ = 1/49 = 2.04%, which a
+unit count sets. The idle pattern then repeats every 49 clocks or so, and its tones lie at
+multiples of about 20.9 kHz, far above the 300 to 3400 Hz band. The method is the planned step
+asymmetry and charge parceling of Laane and Murphy, "Delta Modulation Codec for Telephone
+Transmission and Switching Applications", Bell System Technical Journal, 1970, Sections II and
+III.
+
+Key figures
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Value
+     - Conditions
+   * - Mean step σ
+     - 2.05 to 2.08 mV
+     - differential, three corners, extracted integrator
+   * - Asymmetry θ
+     - 2.11%
+     - 1.68 to 2.59% over 30 mismatch samples at tt
+   * - Full scale at 800 Hz
+     - 0.41 V peak
+     - differential, where 2πfA = σ fs
+   * - In-band idle noise
+     - 76.7 dB below full scale
+     - 300 to 3400 Hz, model with each corner's noise estimates
+   * - Input and output range
+     - ±0.45 V
+     - differential, at every frequency
+   * - Supply power
+     - 90.7 uW
+     - tt, coding a 3.2 kHz sine
+   * - Core area
+     - 0.289 mm2
+     - the drawn integrator core
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Pin
+     - Direction
+     - Use
+   * - VDD, VSS
+     - supply
+     - 1.14 to 1.26 V
+   * - CLK
+     - in
+     - 1.024 MHz. PH1 runs while it is high and PH2 while it is low.
+   * - RST_N
+     - in
+     - Low resets. INT_RST holds the integrator for 12 clocks after it rises, and CLK may
+       start only at its release.
+   * - INP, INN
+     - in
+     - Differential input, common mode VDD/2, ±0.45 V differential at most.
+   * - VREFP, VREFN
+     - in
+     - Step reference, VDD/2 ± 0.125 V.
+   * - VCM
+     - in
+     - Output common mode of the integrator, VDD/2.
+   * - VCMI
+     - in
+     - Input common mode of the OTA and the comparator, 0.30 V.
+   * - IBIAS_OTA, IBIAS_CMP
+     - in
+     - 5 uA each, flowing into the pin from a source at VDD.
+   * - TEST_EN, TEST_BIT
+     - in
+     - With TEST_EN high, TEST_BIT replaces the comparator's decision, so the integrator can be
+       stepped open loop.
+   * - BIT
+     - out
+     - The coded bit, registered on the rising edge of CLK.
+
+Operation
+---------
+
+The clock generator splits each 976.6 ns period into PH1 and PH2 of about 470 ns, with a
+non-overlap gap of 15 to 25 ns. The early phases PH1E and PH2E open 3 to 5 ns ahead of their
+phases, so the parcels' charge is fixed at the virtual ground by the top-plate switches.
+
+- In PH1 the parcels' top plates sit at VCMI and their bottom plates at the references. The
+  comparator's sampling capacitors see the integrator output y, so its preamplifier sees y less
+  the input sampled in the previous PH2. The StrongARM stage strobes at the end of PH1, and an SR
+  latch holds the decision (CMP) for a whole clock.
+- In the gap the decision passes through the logic to SEL_M2, 4 ns ahead of PH2.
+- In PH2 the +1 parcel swaps its references into the OTA's virtual grounds. On a one bit
+  (SEL_M2 high) the -2 parcel joins with its references swapped the other way. On a zero bit
+  both of its switch sets stay open, so it moves no charge and adds no noise. The comparator
+  samples the input.
+
+The bit decided on y sets the very next step, so there is no loop delay. BIT is registered on
+CLK for the output pin.
+
+While RST_N is low and for 12 clocks after it rises, INT_RST ties both virtual grounds to VCMI
+and shorts the outputs while the common-mode feedback holds VCM. The coder tracks within 13
+clocks of the release at every corner.
+
+A decoder is an ideal integrator with the same up and down steps, followed by the band filter.
+The model's figures below use exactly that decoder.
+
+Results
+-------
+
+Every row of the specification is listed below, with its limit, its value at each corner, and
+where the value comes from. The runs are:
+
+- CI: `.ci/run` on a clean clone of commit 11eda7a, transistor level, with the integrator's
+  extracted netlist in every whole-coder bench and the other blocks on their schematics with
+  estimated wire loads. The circuits and decks have not changed since, up to this document.
+- Model: `signoff sim signoff/coder.toml model flow --corner tt,ss_cold,ff_hot --samples 0` on
+  commit a958f26. At each corner the model bench runs the extracted core's step, the OTA's gain
+  and .noise and the comparator's .noise, and reads the capacitors from the netlist. Its noise
+  figures are estimates from .noise, because ngspice has no periodic noise analysis.
+- Flow: the same run. The flow script routes rtl/dm_ctrl.sv with the kit's stock
+  OpenROAD flow and times it at the slow and fast Liberty corners with a 5% derate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 11 11 11 16 16
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+     - Run
+   * - step (mV)
+     - 1.9 to 2.1
+     - 2.064
+     - 2.051
+     - 2.080
+     - extracted core in the whole coder
+     - CI
+   * - step of the core alone (mV)
+     - 1.9 to 2.1
+     - 2.065
+     - 2.052
+     - 2.081
+     - extracted core
+     - CI
+   * - theta (%)
+     - 1.0 to 3.0
+     - 2.109
+     - 2.110
+     - 2.111
+     - extracted core in the whole coder
+     - CI
+   * - theta_mismatch (%)
+     - 1.0 to 3.0
+     - 1.68 to 2.59
+     -
+     -
+     - extracted core, 30 samples
+     - CI
+   * - step_linearity (%)
+     - at most 2.0
+     - 0.069
+     - 0.043
+     - 0.103
+     - extracted core in the whole coder
+     - CI
+   * - ramp_track (σ)
+     - at most 2.5
+     - 1.70
+     - 1.74
+     - 1.68
+     - whole coder
+     - CI
+   * - sine_track (σ)
+     - at most 2.5
+     - 1.71
+     -
+     -
+     - whole coder
+     - CI
+   * - idle_theta (%)
+     - 1.0 to 3.0
+     - 2.113
+     - 2.092
+     - 2.110
+     - whole coder
+     - CI
+   * - startup (clocks)
+     - at most 20
+     - 12
+     - 13
+     - 0
+     - whole coder
+     - CI
+   * - reset_clocks
+     - 12
+     - 12
+     - 12
+     - 12
+     - whole coder
+     - CI
+   * - idle, ramp and sine wrong decisions
+     - 0
+     - 0 of 288, 200 and 320
+     - 0 of 288 and 200
+     - 0 of 288 and 200
+     - whole coder
+     - CI
+   * - power (uW)
+     - at most 200
+     - 90.7
+     -
+     -
+     - whole coder
+     - CI
+   * - ota_pm (deg)
+     - at least 60
+     - 80.0
+     - 81.5
+     - 77.6
+     - OTA schematic
+     - CI
+   * - ota_cm_pm (deg)
+     - at least 60
+     - 91.5
+     - 93.1
+     - 92.6
+     - OTA schematic
+     - CI
+   * - ota_dc_gain (dB)
+     - at least 66
+     - 87.7
+     - 88.2
+     - 85.8
+     - OTA schematic
+     - CI
+   * - comparator_decision (ns)
+     - at most 8
+     - 2.14
+     - 4.48
+     - 1.27
+     - comparator schematic
+     - CI
+   * - comparator_errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - comparator schematic
+     - CI
+   * - clock gap (ns)
+     - 15 to 25
+     - 17.97 to 22.01
+     - 18.32 to 22.69
+     - 18.16 to 22.23
+     - clock generator schematic
+     - CI
+   * - clock early lead (ns)
+     - 3 to 5
+     - 3.99 to 4.01
+     - 4.28 to 4.33
+     - 4.04 to 4.05
+     - clock generator schematic
+     - CI
+   * - idle_noise (dB below full scale)
+     - at least 70
+     - 77.6
+     - 78.2
+     - 76.7
+     - model
+     - Model
+   * - idle_noise_stretch (dB), stretch
+     - at least 76
+     - 77.6
+     - 78.2
+     - 76.7
+     - model
+     - Model
+   * - snr_800 (dB), stretch
+     - at least 62
+     - 67.9
+     - 68.2
+     - 67.8
+     - model
+     - Model
+   * - model_step (%)
+     - at most 3
+     - 0.46
+     - 0.41
+     - 0.52
+     - model against the extracted core
+     - Model
+   * - logic_failures, logic_reset_unknowns
+     - 0
+     - 0, 0
+     -
+     -
+     - RTL in Icarus
+     - CI
+   * - flow_slack_slow, flow_slack_fast (ns)
+     - at least 0
+     - 0.422, 0.143
+     -
+     -
+     - routed gates, slow and fast Liberty
+     - Flow
+   * - flow_violations
+     - 0
+     - 0
+     -
+     -
+     - routed gates
+     - Flow
+   * - DRC errors, LVS
+     - 0, match
+     - 0, 341 devices and 17 ports
+     -
+     -
+     - integrator layout
+     - CI
+
+Stretch rows gate nothing, and the value printed against them is the model's.
+
+Waveforms
+---------
+
+The plots are made by `make doc-plots` (doc/plots.py) from its own step, idle and model runs at
+tt, and each names the commit it ran on.
+
+The step bench walks the integrator open loop through the logic with TEST_EN high and SEL_M2
+alternating, so the output climbs by 2σθ every two clocks.
+
+.. image:: step_tt.png
+
+In the idle channel the loop settles into its planned pattern at once. A double one comes every
+47 to 49 clocks, where y has climbed by the asymmetry, which is the θ that the idle bench reads
+from BIT.
+
+.. image:: idle_tt.png
+
+Noise
+-----
+
+In-band idle noise is judged on the model, whose noise sources are set at each corner from the
+benches. The idle spectrum at tt shows the noise rising towards low frequencies, where the
+integrated kT/C, OTA and comparator noise accumulate, and the idle tones well above the band.
+
+.. image:: idle_spectrum_tt.png
+
+The table gives the in-band idle power of the loop alone and with one source at a time
+(doc/noise_budget.txt, `make noise-budget` on commit 1b1f46f). The comparator's noise is the
+largest term at every corner, followed by the parcels' kT/C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Case
+     - tt (V2, dB)
+     - ss_cold (V2, dB)
+     - ff_hot (V2, dB)
+   * - loop alone
+     - 3.7e-11, 93.9
+     - 4.3e-10, 83.2
+     - 1.2e-10, 88.8
+   * - comparator
+     - 1.05e-9, 79.3
+     - 8.8e-10, 80.0
+     - 1.19e-9, 78.8
+   * - parcel kT/C
+     - 5.1e-10, 82.5
+     - 6.0e-10, 81.7
+     - 6.1e-10, 81.7
+   * - OTA 1/f
+     - 2.0e-10, 86.5
+     - 4.0e-10, 83.5
+     - 2.2e-10, 86.3
+   * - OTA white
+     - 1.1e-10, 89.0
+     - 4.4e-10, 83.0
+     - 1.7e-10, 87.3
+   * - parcel mismatch
+     - 7.0e-12, 101.1
+     - 6.2e-11, 91.5
+     - 4.2e-11, 93.4
+   * - all sources
+     - 1.56e-9, 77.6
+     - 1.32e-9, 78.2
+     - 1.93e-9, 76.7
+
+Each source runs with the loop's own idle pattern, so the rows do not add up. The comparator's
+estimate is 72.9, 63.4 and 83.9 uV rms at tt, ss_cold and ff_hot, and the OTA's 1/f coefficient
+6.7e-12, 5.8e-12 and 7.8e-12 V2, input-referred.
+
+The SNR of an 800 Hz tone rises about 1 dB for each dB of level up to 5 dB below overload and
+falls at overload itself. At 6 dB below overload the model gives 67.9 dB at tt. The dip at 35
+dB below overload is a pattern of the loop at that level, which the model shows and which was not
+studied further.
+
+.. image:: snr_800_tt.png
+
+Layout
+------
+
+The integrator core (OTA, common-mode feedback, switches, parcel array and C_I) is drawn by
+layout/integrator.py and measures 0.289 mm2. The parcel array is 12 columns of 13 units with
+each side's centroid on the middle line, inside a ring of dummies, and the OTA's input pair and
+sinks are placed ABBA. The other blocks are schematics.
+
+.. image:: integrator_layout.png
+
+Open items
+----------
+
+signoff/pending lists what is not met yet with its reason:
+
+- The clock generator misses its gap and lead rows at four of the crossings where the passives
+  move against the transistors (doc/crossings.txt). Three recorded attempts to mend it are in
+  doc/failures.rst.
+- The whole coder simulates at about 5.7 CPU-seconds a clock with the extracted core, against
+  the plan's 3, so CI takes about an hour instead of 30 minutes.
+
+Outside CI, `make gates-step` (doc/gates_step_tt.txt) ran the routed gates at transistor level in
+the whole coder's step bench at tt and gave the RTL's step, 2.064 mV and θ 2.109%.
+`make overload CORNER=tt` (doc/overload_tt.txt) and `make crossings-linearity`
+(doc/crossings_linearity.txt) are recorded there too.
