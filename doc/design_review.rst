@@ -56,7 +56,7 @@ column says which test or run covers it and which part is still to come.
      - costs margin
      - Tones carried at 1.0e-9 V2 for any θ from 1 to 3%, one switching scheme in every line.
      - The model's tests find the tone lines l = 1 to 5, N, 2N and 3N within one FFT bin of
-       |Q[l(1-θ)/2]|fs at θ just above 1/49 and at 2.86%, with powers within 20% of
+       ``|Q[l(1-θ)/2]| fs`` at θ just above 1/49 and at 2.86%, with powers within 20% of
        2σ²/(π²l²), and the in-band sum within 10% of 5.2e-10 and 1.0e-9 V2. With the noise
        sources on, the idle pattern is scrambled and the tones no longer add on top: at θ =
        2.86% the whole model gives the same 2.3e-9 V2 as at 1/49 on the budget's parameters.
