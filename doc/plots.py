@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 
 import argparse
-import math
 import os
 import sys
 
@@ -101,23 +100,14 @@ def spectrum_plot(parameters, path, source):
     axis.set_ylabel("power per bin (dB FS)")
     axis.set_ylim(-200, 0)
     axis.legend(loc="upper left", fontsize=7)
-    in_band = 10 * math.log10(coder.band_power(idle, p.fs_hz) / full_scale)
+    in_band = -coder.below_full_scale_db(p, coder.band_power(idle, p.fs_hz))
     axis.set_title(f"Idle spectrum, model at {p.corner}, in band {in_band:.1f} dB FS", fontsize=9)
     save(figure, path, source)
 
 
 def snr_plot(parameters, path, source, levels_db=range(-60, 1, 5)):
     p = coder.load(parameters)
-    full_scale = coder.full_scale_v(p)
-    clock = np.arange(coder.CLOCKS)
-    tone = np.sin(2 * math.pi * coder.TONE_HZ * clock / p.fs_hz)
-    snr = []
-    for level in levels_db:
-        decoded = coder.simulate(p, full_scale * 10 ** (level / 20) * tone)
-        freq, power = coder.spectrum(decoded, p.fs_hz)
-        near = np.abs(freq - coder.TONE_HZ) <= coder.TONE_GUARD_BINS * freq[1]
-        band = (freq >= coder.BAND_HZ[0]) & (freq <= coder.BAND_HZ[1]) & ~near
-        snr.append(10 * math.log10(power[near].sum() / power[band].sum()))
+    snr = [coder.sine_snr_db(p, coder.full_scale_v(p) * 10 ** (level / 20)) for level in levels_db]
     figure, axis = plt.subplots(figsize=FIGURE_SIZE)
     axis.plot(list(levels_db), snr, marker="o", markersize=3)
     axis.set_xlabel("800 Hz input level (dB below overload)")
@@ -141,7 +131,7 @@ def noise_budget(folder, corners, source):
         row = f"{name:<14}"
         for p in loaded:
             power = coder.band_power(coder.simulate(p, np.zeros(coder.CLOCKS), 1, sources), p.fs_hz)
-            below = 10 * math.log10(coder.full_scale_v(p) ** 2 / 2 / power)
+            below = coder.below_full_scale_db(p, power)
             row += f"{power:>14.2e} {below:>6.1f} dB"
         lines.append(row)
     return "\n".join(lines) + "\n"

@@ -239,25 +239,27 @@ def band_power(samples, fs_hz, band=BAND_HZ):
 # offset, C_I mismatch and comparator offset are left out. The 1/f sequence
 # holds no power below one over the record.
 
+def below_full_scale_db(p, power):
+    """How far an in-band power lies below the 800 Hz full-scale sine, in dB."""
+    return 10 * math.log10(full_scale_v(p) ** 2 / 2 / power)
+
+
+def sine_snr_db(p, amplitude, seed=1):
+    """In-band SNR of an 800 Hz sine of the given peak amplitude, V differential."""
+    clock = np.arange(CLOCKS)
+    decoded = simulate(p, amplitude * np.sin(2 * math.pi * TONE_HZ * clock / p.fs_hz), seed)
+    freq, power = spectrum(decoded, p.fs_hz)
+    tone = np.abs(freq - TONE_HZ) <= TONE_GUARD_BINS * freq[1]
+    inside = (freq >= BAND_HZ[0]) & (freq <= BAND_HZ[1]) & ~tone
+    return 10 * math.log10(power[tone].sum() / power[inside].sum())
+
+
 def figures(p, seed=1):
     sigma_mv = step_mv(p)
-    full_scale = full_scale_v(p)
-    clock = np.arange(CLOCKS)
-
-    # Idle channel
     idle = simulate(p, np.zeros(CLOCKS), seed)
-    idle_noise = band_power(idle, p.fs_hz)
-
-    # 800 Hz, 6 dB below overload
-    sine = simulate(p, full_scale / 2 * np.sin(2 * math.pi * TONE_HZ * clock / p.fs_hz), seed)
-    freq, power = spectrum(sine, p.fs_hz)
-    bin_hz = freq[1]
-    tone = np.abs(freq - TONE_HZ) <= TONE_GUARD_BINS * bin_hz
-    inside = (freq >= BAND_HZ[0]) & (freq <= BAND_HZ[1]) & ~tone
-
     return {
-        "idle_noise_db": 10 * math.log10(full_scale ** 2 / 2 / idle_noise),
-        "snr_800_db": 10 * math.log10(power[tone].sum() / power[inside].sum()),
+        "idle_noise_db": below_full_scale_db(p, band_power(idle, p.fs_hz)),
+        "snr_800_db": sine_snr_db(p, full_scale_v(p) / 2, seed),   # 6 dB below overload
         "step_mv": float(sigma_mv),
         "step_error_pct": float(100 * abs(sigma_mv - p.step_transistor_mv) / p.step_transistor_mv),
     }
