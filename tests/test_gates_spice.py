@@ -41,8 +41,12 @@ SPEF = """\
 """
 
 
+with open(os.path.join(os.path.dirname(__file__), "..", "spice", "dm_logic.spice")) as handle:
+    VIEW = handle.read()
+
+
 def converted():
-    text, count = gates_spice.convert(VERILOG, SPEF, KIT, "6_final.v")
+    text, count = gates_spice.convert(VERILOG, SPEF, KIT, VIEW, "6_final.v")
     return text.splitlines(), count
 
 
@@ -75,4 +79,4 @@ def test_wiring_in_femtofarads_and_small_nets_left_out():
 
 def test_unknown_cell_is_refused():
     with pytest.raises(ValueError):
-        gates_spice.convert(VERILOG.replace("sg13g2_buf_1", "sg13g2_buf_9"), SPEF, KIT, "x.v")
+        gates_spice.convert(VERILOG.replace("sg13g2_buf_1", "sg13g2_buf_9"), SPEF, KIT, VIEW, "x.v")
