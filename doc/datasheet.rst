@@ -18,6 +18,8 @@ III.
 Key figures
 -----------
 
+The figures below come from the runs named under Results.
+
 .. list-table::
    :header-rows: 1
    :widths: 40 20 40
@@ -405,7 +407,7 @@ largest term at every corner, followed by the parcels' kT/C.
 
 Each source runs with the loop's own idle pattern, so the rows do not add up. The comparator's
 estimate is 72.9, 63.4 and 83.9 uV rms at tt, ss_cold and ff_hot, and the OTA's 1/f coefficient
-6.7e-12, 5.8e-12 and 7.8e-12 V2, input-referred.
+6.7e-12, 5.8e-12 and 7.8e-12 V2, input-referred (the model bench in the Model run).
 
 The SNR of an 800 Hz tone rises about 1 dB for each dB of level up to 5 dB below overload and
 falls at overload itself. At 6 dB below overload the model gives 67.9 dB at tt. The dip at 35

@@ -244,7 +244,7 @@ flow/run.sh runs the kit's stock OpenROAD flow on rtl/dm_ctrl.sv with the slow a
 corners and a 5% derate, then times the routed result at each corner and reads the router's
 violation count. flow/dm_ctrl.sdc times PH2 as a clock, so the SEL_M2 latch is timed, and gives
 CMP and TEST_BIT 4 ns to reach SEL_M2 before PH2 rises. The script fails on any endpoint that
-has no constraint. The routed logic is 34 cells.
+has no constraint. The routed logic is 34 cells (`make flow` on commit 89d10bd).
 
 ## Open items
 
