@@ -1,6 +1,7 @@
 Integrator step bench: the drawn core alone, stepped by SEL_M2, loaded by the comparator's input
 .include $ROOT/spice/integrator.spice
 .include $ROOT/benches/coder_refs.inc
+.include $ROOT/benches/comparator_load.inc
 
 * TIMING
 * The phases follow the clock generator's timing at tt: the early phase falls 4 ns before its
@@ -66,22 +67,7 @@ XDUT vdd vss outp outn vrefp vrefn vcm vcmi ibias_ota ph1 ph1b ph1e ph2 ph2b ph2
 + integrator
 
 * NEXT STAGE
-* The comparator's subtractor as the integrator sees it: in PH1 each output charges 2.4 pF in
-* series with the floating top plate and its preamplifier gate; in PH2 the input side is sampled.
-XFNP botp ph1 outp vss sg13_lv_nmos w=1u l=0.13u
-XFPP botp ph1b outp vdd sg13_lv_pmos w=2u l=0.13u
-XFNN botn ph1 outn vss sg13_lv_nmos w=1u l=0.13u
-XFPN botn ph1b outn vdd sg13_lv_pmos w=2u l=0.13u
-XINP botp ph2 in_cm vss sg13_lv_nmos w=1u l=0.13u
-XIPP botp ph2b in_cm vdd sg13_lv_pmos w=2u l=0.13u
-XINN botn ph2 in_cm vss sg13_lv_nmos w=1u l=0.13u
-XIPN botn ph2b in_cm vdd sg13_lv_pmos w=2u l=0.13u
-XCSP topp botp cap_cmim w=40u l=40u
-XCSN topn botn cap_cmim w=40u l=40u
-XRSP topp ph2e vcmi vss sg13_lv_nmos w=0.6u l=0.13u
-XRSN topn ph2e vcmi vss sg13_lv_nmos w=0.6u l=0.13u
-XGP vdd topp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-XGN vdd topn vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+XCMP vdd vss in_cm in_cm outp outn vcmi ph1 ph1b ph2 ph2b ph2e comparator_load
 
 * Trapezoidal integration and trtol above 1 flipped decisions in the closed loop (benches/coder_rig.inc);
 * the same options keep this bench's step comparable with the coder's.

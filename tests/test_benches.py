@@ -1,0 +1,76 @@
+import os
+import re
+
+import pytest
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+
+# nets of the comparator that the integrator's outputs and the input source reach
+FRONT_NETS = {"topp", "topn", "botp", "botn"}
+
+
+def subcircuit(path, name):
+    """Device lines of one subcircuit, by instance name, with continuation lines joined."""
+    with open(os.path.join(ROOT, path)) as handle:
+        text = re.sub(r"\n\+", " ", handle.read())
+    match = re.search(rf"^\.subckt {name}\b.*?^\.ends", text, re.M | re.S)
+    if not match:
+        raise AssertionError(f"no subcircuit {name} in {path}")
+    devices = {}
+    for line in match.group(0).splitlines()[1:-1]:
+        line = re.split(r"[;$]", line)[0].split()
+        if line and line[0][0].upper() == "X":
+            devices[line[0].upper()] = line[1:]
+    return devices
+
+
+def split(fields):
+    """Nets and model of a device line, and its parameters."""
+    nets = [field for field in fields if "=" not in field]
+    parameters = {key: value for key, value in (field.split("=") for field in fields if "=" in field)}
+    return nets[:-1], nets[-1], parameters
+
+
+def front_devices(devices):
+    return {name: fields for name, fields in devices.items()
+            if FRONT_NETS & {net.lower() for net in split(fields)[0]}}
+
+
+def mismatches(comparator, load):
+    """Differences between the comparator's front devices and the bench's copy of them."""
+    front = front_devices(comparator)
+    problems = [f"{name} missing from the load" for name in sorted(set(front) - set(load))]
+    problems += [f"{name} not in the comparator" for name in sorted(set(load) - set(front))]
+    for name in sorted(set(front) & set(load)):
+        nets, model, parameters = split(front[name])
+        load_nets, load_model, load_parameters = split(load[name])
+        if (model, parameters) != (load_model, load_parameters):
+            problems.append(f"{name} differs in model or size")
+        # every front net keeps its place, so a capacitor or switch stays on the same plate
+        for net, load_net in zip(nets, load_nets):
+            if net.lower() in FRONT_NETS and load_net.lower() != net.lower():
+                problems.append(f"{name} has {load_net} where the comparator has {net}")
+    return problems
+
+
+def test_comparator_load_follows_the_comparator():
+    comparator = subcircuit("spice/comparator.spice", "comparator")
+    load = subcircuit("benches/comparator_load.inc", "comparator_load")
+    assert front_devices(comparator), "no subtractor devices found in the comparator"
+    assert mismatches(comparator, load) == []
+
+
+def test_a_changed_size_or_missing_device_is_seen():
+    comparator = subcircuit("spice/comparator.spice", "comparator")
+    load = subcircuit("benches/comparator_load.inc", "comparator_load")
+    resized = dict(load, XCSP=[f.replace("40u", "45u") for f in load["XCSP"]])
+    assert mismatches(comparator, resized) == ["XCSP differs in model or size"]
+    dropped = {name: fields for name, fields in load.items() if name != "XPIN"}
+    assert mismatches(comparator, dropped) == ["XPIN missing from the load"]
+    moved = dict(load, XRSP=["topn" if f == "topp" else f for f in load["XRSP"]])
+    assert mismatches(comparator, moved) == ["XRSP has topn where the comparator has topp"]
+
+
+def test_missing_subcircuit_fails():
+    with pytest.raises(AssertionError):
+        subcircuit("benches/comparator_load.inc", "nothing_here")
