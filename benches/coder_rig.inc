@@ -31,8 +31,8 @@ RCK clk_src clk 1k
 VRS rstn_src 0 pwl(0 0 {trel} 0 {trel+2n} {vdd})
 RRS rstn_src rst_n 1k
 
-* CODER AND ITS OUTPUT LOAD
-XDUT vdd vss clk rst_n inp inn vrefp vrefn vcm vcmi ibias_ota ibias_cmp test_en test_bit bit dm_coder
+* OUTPUT LOAD
+* Each deck places the coder (XDUT) between these sources and this load.
 XBL bit_b bit vdd vss sg13g2_inv_1
 XBW bit vss cparasitic c=30f
 

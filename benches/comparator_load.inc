@@ -2,8 +2,9 @@
 * The comparator's subtractor with the preamplifier's input pair as gate load, for the open-loop
 * decks, where TEST_EN replaces the decision and the strobe would only add time points. Device
 * sizes must follow spice/comparator.spice, which tests/test_benches.py checks. The pair's drains,
-* source and body sit at VDD, so each gate sees its full channel as load.
-.subckt comparator_load VDD VSS INP INN FBP FBN VCMI PH1 PH1B PH2 PH2B PH2E
+* source and body sit at VDD, so each gate sees its full channel as load. The bias pin keeps its
+* diode, so the bench's current source has its real load.
+.subckt comparator_load VDD VSS INP INN FBP FBN VCMI IBIAS PH1 PH1B PH2 PH2B PH2E
 
 XCSP topp botp cap_cmim w=40u l=40u
 XCSN topn botn cap_cmim w=40u l=40u
@@ -28,5 +29,7 @@ XWBN botn VSS cparasitic c=5f
 
 XPIP VDD topp VDD VDD sg13_lv_pmos w=32u l=1u ng=8
 XPIN VDD topn VDD VDD sg13_lv_pmos w=32u l=1u ng=8
+
+XNB IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=2u
 
 .ends comparator_load

@@ -3,6 +3,9 @@ Idle bench: whole coder from power-up with the input at VCM
 .include $ROOT/benches/coder_rig.inc
 .include $ROOT/benches/coder_refs.inc
 
+* CODER
+XDUT vdd vss clk rst_n inp inn vrefp vrefn vcm vcmi ibias_ota ibias_cmp test_en test_bit bit dm_coder
+
 * STIMULUS
 VIP inp_src 0 pwl(0 0 {trise} {vdd/2})
 RIP inp_src inp 1k
@@ -16,8 +19,9 @@ RTB test_bit_src test_bit 1k
 .save v(clk_src) v(rstn_src) v(xdut.outp) v(xdut.outn) v(xdut.xint.vgp) v(xdut.xint.vgn)
 + v(inp_src) v(inn_src) v(bit) v(vcm) v(vcmi)
 + v(xdut.phc) v(xdut.xcmp.outp) v(xdut.xcmp.outn) v(xdut.cmp) v(xdut.int_rst) v(vdd)
-* 300 clocks, because theta from the double ones needs about six idle periods of 49 clocks
-.tran 10n {tclk0+300*tclk} 0 50n
+* 250 clocks leave about 225 after reset and start-up, at least four idle periods of 49 clocks, so
+* theta from the double ones spans three intervals or more and reads within 0.02 points
+.tran 10n {tclk0+250*tclk} 0 50n
 
 .control
 run

@@ -26,6 +26,8 @@ RCI vcmi_src vcmi 100
 CCI vcmi 0 10p
 IBO vdd ibias_ota pwl(0 0 {trise} 5u)
 RBO vdd ibias_ota 100Meg
+IBC vdd ibias_cmp pwl(0 0 {trise} 5u)
+RBC vdd ibias_cmp 100Meg
 VIC in_src 0 pwl(0 0 {trise} {vdd/2})
 RIC in_src in_cm 1k
 
@@ -67,15 +69,15 @@ XDUT vdd vss outp outn vrefp vrefn vcm vcmi ibias_ota ph1 ph1b ph1e ph2 ph2b ph2
 + integrator
 
 * NEXT STAGE
-XCMP vdd vss in_cm in_cm outp outn vcmi ph1 ph1b ph2 ph2b ph2e comparator_load
+XCMP vdd vss in_cm in_cm outp outn vcmi ibias_cmp ph1 ph1b ph2 ph2b ph2e comparator_load
 
 * Trapezoidal integration and trtol above 1 flipped decisions in the closed loop (benches/coder_rig.inc);
 * the same options keep this bench's step comparable with the coder's.
 .option method=gear reltol=3e-4 trtol=1
 
 .save v(clk_src) v(outp) v(outn) v(sel_m2) v(int_rst)
-* 16 steps, as in the coder's step bench
-.tran 10n {tint+16.75*tclk} 0 50n
+* eight steps, as in the coder's step bench
+.tran 10n {tint+8.75*tclk} 0 50n
 
 .control
 run

@@ -3,6 +3,9 @@ Overload bench: 400 Hz at 0.6 V peak differential for half a period, then idle
 .include $ROOT/benches/coder_rig.inc
 .include $ROOT/benches/coder_refs.inc
 
+* CODER
+XDUT vdd vss clk rst_n inp inn vrefp vrefn vcm vcmi ibias_ota ibias_cmp test_en test_bit bit dm_coder
+
 * STIMULUS
 * Half a period of the tone from tint, beyond the 0.45 V swing from clock 346 to 934. It ends at
 * its zero crossing and the input then rests at zero for 100 clocks.

@@ -3,6 +3,9 @@ Ramp bench: whole coder tracking a 1 V/ms differential ramp
 .include $ROOT/benches/coder_rig.inc
 .include $ROOT/benches/coder_refs.inc
 
+* CODER
+XDUT vdd vss clk rst_n inp inn vrefp vrefn vcm vcmi ibias_ota ibias_cmp test_en test_bit bit dm_coder
+
 * STIMULUS
 * the ramp starts from zero where INT_RST falls and climbs 1 V/ms differential, 0.5 V/ms a side
 .param tend={tint+205*tclk}

@@ -3,6 +3,9 @@ Sine bench: whole coder on a 3.2 kHz sine 6 dB below overload, with its power
 .include $ROOT/benches/coder_rig.inc
 .include $ROOT/benches/coder_refs.inc
 
+* CODER
+XDUT vdd vss clk rst_n inp inn vrefp vrefn vcm vcmi ibias_ota ibias_cmp test_en test_bit bit dm_coder
+
 * STIMULUS
 * overload at 3.2 kHz is sigma fs / (2 pi f) = 0.102 V peak differential; half of it is applied
 .param fsig=3.2k

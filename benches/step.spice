@@ -2,6 +2,11 @@ Step bench: integrator walked open loop by TEST_BIT through the real logic and s
 .include $ROOT/spice/dm_coder.spice
 .include $ROOT/benches/coder_rig.inc
 .include $ROOT/benches/coder_refs.inc
+.include $ROOT/benches/coder_open.inc
+
+* CODER
+XDUT vdd vss clk rst_n inp inn vrefp vrefn vcm vcmi ibias_ota ibias_cmp test_en test_bit bit
++ dm_coder_open
 
 * STIMULUS
 * TEST_BIT alternates from the first clock after INT_RST falls and changes a quarter period into
@@ -16,8 +21,9 @@ VTB test_bit_src 0 pulse(0 {vdd} {tint+1.25*tclk} 2n 2n {tclk-2n} {2*tclk})
 RTB test_bit_src test_bit 1k
 
 .save v(clk_src) v(xdut.outp) v(xdut.outn) v(xdut.sel_m2) v(xdut.int_rst)
-* 16 steps, enough for theta to 0.01 points without noise in the transient
-.tran 10n {tint+16.75*tclk} 0 50n
+* Eight steps give theta within 0.01 points of a 16-step run, because the transient has no noise.
+* The 12 reset clocks before them are the logic's own and cannot be cut.
+.tran 10n {tint+8.75*tclk} 0 50n
 
 .control
 run

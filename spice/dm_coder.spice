@@ -8,8 +8,16 @@ XLOG VDD VSS CLK RST_N CMP PH2 TEST_EN TEST_BIT BIT SEL_M2 INT_RST dm_logic
 XINT VDD VSS OUTP OUTN VREFP VREFN VCM VCMI IBIAS_OTA PH1 PH1B PH1E PH2 PH2B PH2E SEL_M2 INT_RST
 + integrator
 XCMP VDD VSS INP INN OUTP OUTN VCMI IBIAS_CMP PH1 PH1B PH2 PH2B PH2E PHC CMP comparator
+XWIRE VSS PH1 PH1B PH2 PH2B PH1E PH2E PHC CMP SEL_M2 INT_RST CLK RST_N TEST_EN TEST_BIT INP INN BIT
++ VREFP VREFN VCM VCMI IBIAS_OTA IBIAS_CMP dm_coder_wiring
+.ends dm_coder
 
 * WIRING
+* Estimated wire loads of the top, in a subcircuit of their own so that the benches' open-loop top
+* carries the same loads.
+.subckt dm_coder_wiring VSS PH1 PH1B PH2 PH2B PH1E PH2E PHC CMP SEL_M2 INT_RST CLK RST_N TEST_EN
++ TEST_BIT INP INN BIT VREFP VREFN VCM VCMI IBIAS_OTA IBIAS_CMP
+
 * phase lines run from the generator across the core to the comparator
 XWP1 PH1 VSS cparasitic c=40f
 XWP1B PH1B VSS cparasitic c=40f
@@ -36,4 +44,4 @@ XWVC VCM VSS cparasitic c=20f
 XWVI VCMI VSS cparasitic c=20f
 XWBO IBIAS_OTA VSS cparasitic c=20f
 XWBC IBIAS_CMP VSS cparasitic c=20f
-.ends dm_coder
+.ends dm_coder_wiring

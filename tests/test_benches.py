@@ -5,8 +5,10 @@ import pytest
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 
-# nets of the comparator that the integrator's outputs and the input source reach
+# nets of the comparator that the integrator's outputs and the input source reach, and the bias
+# pin, whose diode the load keeps
 FRONT_NETS = {"topp", "topn", "botp", "botn"}
+BIAS_PIN = "ibias"
 
 
 def subcircuit(path, name):
@@ -32,8 +34,12 @@ def split(fields):
 
 
 def front_devices(devices):
-    return {name: fields for name, fields in devices.items()
-            if FRONT_NETS & {net.lower() for net in split(fields)[0]}}
+    front = {}
+    for name, fields in devices.items():
+        nets = [net.lower() for net in split(fields)[0]]
+        if FRONT_NETS & set(nets) or nets[0] == BIAS_PIN:
+            front[name] = fields
+    return front
 
 
 def mismatches(comparator, load):
