@@ -6,7 +6,8 @@
 * OTA AND INTEGRATING CAPACITORS
 XOTA VDD VSS VGP VGN OUTP OUTN VCM IBIAS PH1 PH1B PH2 PH2B RSTD FOLDP FOLDN CMC TAIL ota
 
-* C_I = 12.25 Cu / 2 mV = 59.9 pF a side: seven 75 um squares and one 21.8 um trim
+* C_I = 12.25 Cu / 2 mV a side, with each parcel unit's 0.37 fF of extracted plate-to-plate
+* wiring in Cu: seven 75 um squares and one 42.4 um trim, 61.9 pF
 * top plates on the virtual grounds so the bottom-plate parasitic loads the output
 XCIP1 VGP OUTN cap_cmim w=75u l=75u
 XCIP2 VGP OUTN cap_cmim w=75u l=75u
@@ -15,7 +16,7 @@ XCIP4 VGP OUTN cap_cmim w=75u l=75u
 XCIP5 VGP OUTN cap_cmim w=75u l=75u
 XCIP6 VGP OUTN cap_cmim w=75u l=75u
 XCIP7 VGP OUTN cap_cmim w=75u l=75u
-XCIP8 VGP OUTN cap_cmim w=21.8u l=21.8u
+XCIP8 VGP OUTN cap_cmim w=42.4u l=42.4u
 XCIN1 VGN OUTP cap_cmim w=75u l=75u
 XCIN2 VGN OUTP cap_cmim w=75u l=75u
 XCIN3 VGN OUTP cap_cmim w=75u l=75u
@@ -23,7 +24,7 @@ XCIN4 VGN OUTP cap_cmim w=75u l=75u
 XCIN5 VGN OUTP cap_cmim w=75u l=75u
 XCIN6 VGN OUTP cap_cmim w=75u l=75u
 XCIN7 VGN OUTP cap_cmim w=75u l=75u
-XCIN8 VGN OUTP cap_cmim w=21.8u l=21.8u
+XCIN8 VGN OUTP cap_cmim w=42.4u l=42.4u
 
 * PARCELS
 XPAR P1TP P1BP P1TN P1BN M2TP M2BP M2TN M2BN VSS parcel_array
