@@ -96,7 +96,7 @@ pytest:
 signoff: $(BUILT)
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		signoff run $$config -j $$(nproc) || exit 1; \
 	done
 
 pending:
