@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BUILT := build/dm_ctrl.vvp build/extracted/integrator_merged.spice
 
-.PHONY: all coder test pytest signoff pending clean core-step crossings crossings-linearity overload gates-step doc-plots noise-budget $(BENCHES)
+.PHONY: all coder test pytest signoff pending clean core-step crossings crossings-linearity overload gates-step doc-plots noise-budget overload-curve draw-record $(BENCHES)
 
 all: test
 
@@ -87,6 +87,18 @@ noise-budget: $(BUILT)
 	signoff sim signoff/coder.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/budget_runs
 	$(PYTHON) doc/plots.py --budget doc/noise_budget.txt --model build/budget_runs \
 		--source "make noise-budget, commit $$(git rev-parse --short HEAD)"
+
+# the largest sine against frequency, from the model at typical
+overload-curve: $(BUILT)
+	signoff sim signoff/coder.toml model --corner tt --samples 0 --out build/overload_curve_runs
+	$(PYTHON) doc/plots.py --overload doc/overload_curve_tt.png --model build/overload_curve_runs \
+		--source "make overload-curve, commit $$(git rev-parse --short HEAD)"
+
+# the worst mismatch draw at the draws' record against the full record, at the three corners
+draw-record: $(BUILT)
+	signoff sim signoff/coder.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/draw_runs
+	$(PYTHON) doc/plots.py --draw-record doc/draw_record.txt --model build/draw_runs \
+		--source "make draw-record, commit $$(git rev-parse --short HEAD)"
 
 test: pytest pending signoff
 

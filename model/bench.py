@@ -11,6 +11,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
+from model import coder  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 FS = 1.024e6
@@ -33,6 +34,10 @@ PARCELS = {
 }
 INTEGRATING = [("vgp", "outn"), ("vgn", "outp")]
 SAMPLING = [("topp", "botp"), ("topn", "botn")]
+
+# The OTA's devices whose mismatch sets its offset, one of each pair, and the other side's name
+OFFSET_DEVICES = {"input": ("xminp", "xminn"), "sink": ("xmsp", "xmsn"), "load": ("xmlp", "xmln")}
+MISMATCH_KEYS = ("delvto", "factuo", "dw", "dl")
 
 # The preamplifier's noise is summed to about 500 times its pole, as in the comparator bench, because
 # the induced gate noise of its long devices keeps rising above that and would dominate a wider sum.
@@ -272,6 +277,102 @@ def check_model_card(pdk_root):
             raise BenchError(f"kit model card: cap_{corner} has cap_carea = {area.group(1).strip()}")
 
 
+# OTA OFFSET
+
+def kit_mismatch(header):
+    """The kit's mismatch parameters of the lv devices, from the model directory that the
+    corner's header loads: {"nmos": {"delvto": ..., ...}, "pmos": {...}}."""
+    try:
+        with open(header) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise BenchError(f"header: {error}") from None
+    corner_lib = re.search(r"^\.lib\s+(\S*cornerMOSlv\.lib)\s", text, re.IGNORECASE | re.MULTILINE)
+    if not corner_lib:
+        raise BenchError(f"{header} loads no cornerMOSlv.lib")
+    models = os.path.dirname(corner_lib.group(1))
+    try:
+        with open(os.path.join(models, "sg13g2_moslv_mismatch.lib")) as handle:
+            parameters = handle.read()
+        with open(os.path.join(models, "sg13g2_moslv_mod_mismatch.lib")) as handle:
+            card = handle.read()
+    except OSError as error:
+        raise BenchError(f"kit mismatch: {error}") from None
+
+    # The offset below follows the card's own scaling, so the bench stops if it changes
+    for kind in ("nmos", "pmos"):
+        for term in (f"delvto='agauss(0, sg13g2_lv_{kind}_delvto_mm/sqrt(m*l*w*1e12)",
+                     f"factuo='agauss(1, sg13g2_lv_{kind}_factuo_mm/sqrt(m*l*w*1e12)",
+                     f"w='agauss(w, sg13g2_lv_{kind}_dw_mm", f"l='agauss(l, sg13g2_lv_{kind}_dl_mm"):
+            if term not in card:
+                raise BenchError(f"kit mismatch: the {kind} card no longer draws {term.split('=')[0]} as {term}")
+
+    result = {}
+    for kind in ("nmos", "pmos"):
+        result[kind] = {}
+        for key in MISMATCH_KEYS:
+            found = re.search(rf"^\.param\s+sg13g2_lv_{kind}_{key}_mm\s*=\s*(\S+)", parameters, re.MULTILINE)
+            if not found:
+                raise BenchError(f"kit mismatch: no sg13g2_lv_{kind}_{key}_mm")
+            value = spice_number(found.group(1))
+            if not value >= 0:
+                raise BenchError(f"kit mismatch: sg13g2_lv_{kind}_{key}_mm = {found.group(1)}")
+            result[kind][key] = value
+    return result
+
+
+def offset_devices(subckts):
+    """Kind, width and length (m) of the OTA's input pair, sinks and loads, both sides alike."""
+    if "ota" not in subckts:
+        raise BenchError("no subcircuit ota in the netlist")
+    elements = {name: (model, parameters) for name, nodes, model, parameters in subckts["ota"][1]}
+    devices = {}
+    for role, pair in OFFSET_DEVICES.items():
+        sizes = []
+        for name in pair:
+            if name not in elements:
+                raise BenchError(f"ota has no {name}")
+            model, parameters = elements[name]
+            kind = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}.get(model)
+            if kind is None:
+                raise BenchError(f"ota {name} is a {model}, not an lv MOS")
+            if spice_number(parameters.get("m", "1")) != 1:
+                raise BenchError(f"ota {name} has m = {parameters['m']}, which shares one mismatch draw")
+            try:
+                sizes.append((kind, spice_number(parameters["w"]), spice_number(parameters["l"])))
+            except KeyError:
+                raise BenchError(f"ota {name} has no w or l") from None
+        if sizes[0] != sizes[1]:
+            raise BenchError(f"ota {pair[0]} and {pair[1]} differ")
+        devices[role] = sizes[0]
+    return devices
+
+
+def offset_sigma(devices, operating, kit):
+    """Input-referred sigma of the OTA's differential offset, V.
+
+    Each device of a pair draws its own threshold and current factor. A device's drain current
+    error, gm dVt + Id dβ/β, is referred to the input by the input pair's gm. The current factor
+    takes the mobility term and the width and length draws, which for the input pair's 1 um
+    length is the larger part.
+    """
+    input_gm = operating["input"]["gm"]
+    if not input_gm > 0:
+        raise BenchError("the input pair has no gm")
+    variance = 0.0
+    for role, (kind, width, length) in devices.items():
+        gm, current = operating[role]["gm"], operating[role]["id"]
+        if not gm > 0 or not current > 0:
+            raise BenchError(f"the {role} device has gm = {gm} and Id = {current}")
+        mismatch = kit[kind]
+        root_area = math.sqrt(width * length * 1e12)
+        threshold = mismatch["delvto"] / root_area
+        factor = math.sqrt((mismatch["factuo"] / root_area) ** 2 + (mismatch["dw"] / width) ** 2
+                           + (mismatch["dl"] / length) ** 2)
+        variance += 2 * ((gm * threshold) ** 2 + (current * factor) ** 2) / input_gm ** 2
+    return math.sqrt(variance)
+
+
 # NOISE REDUCTION
 # ngspice has no periodic noise analysis. Every clocked noise figure below is therefore an estimate,
 # taken from .noise with the circuit held in one phase.
@@ -454,6 +555,18 @@ while iter < 30
 end
 let cgg = @n.xota.xminp.nsg13_lv_pmos[cgg]
 echo "input_cgg = $&cgg"
+let input_gm = @n.xota.xminp.nsg13_lv_pmos[gm]
+let input_id = abs(@n.xota.xminp.nsg13_lv_pmos[ids])
+let sink_gm = @n.xota.xmsp.nsg13_lv_nmos[gm]
+let sink_id = abs(@n.xota.xmsp.nsg13_lv_nmos[ids])
+let load_gm = @n.xota.xmlp.nsg13_lv_pmos[gm]
+let load_id = abs(@n.xota.xmlp.nsg13_lv_pmos[ids])
+echo "input_gm = $&input_gm"
+echo "input_id = $&input_id"
+echo "sink_gm = $&sink_gm"
+echo "sink_id = $&sink_id"
+echo "load_gm = $&load_gm"
+echo "load_id = $&load_id"
 
 * open-loop gain at 1 Hz, then the input-referred noise
 alter cgp = 1
@@ -609,6 +722,12 @@ def run_corner(directory, header, netlist, corner, vdd, temp, cap_corner, pdk_ro
                header, netlist, [], body, OTA_CONTROL.splitlines(), noise=True)
     text = run_ngspice(directory, "model_ota.sp", ["ota_noise.dat", "ota_loop.dat"])
     ota = printed(text, ["ota_gain", "input_cgg"], "model_ota.sp")
+    operating = printed(text, [f"{role}_{name}" for role in OFFSET_DEVICES for name in ("gm", "id")],
+                        "model_ota.sp")
+    offset = offset_sigma(offset_devices(subckts),
+                          {role: {name: operating[f"{role}_{name}"] for name in ("gm", "id")}
+                           for role in OFFSET_DEVICES},
+                          kit_mismatch(header))
     noise = read_frequency_table(os.path.join(directory, "ota_noise.dat"), ["inoise"])
     loop = read_frequency_table(os.path.join(directory, "ota_loop.dat"), ["t_re", "t_im"])
     ota_figures = ota_noise(noise, loop)
@@ -647,6 +766,8 @@ def run_corner(directory, header, netlist, corner, vdd, temp, cap_corner, pdk_ro
         # estimate: extracted wiring and the input device's gate, without the switches' junctions
         "c_vg_f": capacitances["c_vg_wiring_f"] + ota["input_cgg"],
         "unit_mismatch": capacitances["unit_mismatch"],
+        "ota_offset_v": offset,
+        "transfer_charge_c": 0.0,
         "ota_gain": ota["ota_gain"],
         "ota_sampled_v2": ota_figures["ota_sampled_v2"],
         "ota_flicker_v2": ota_figures["ota_flicker_v2"],
@@ -654,7 +775,10 @@ def run_corner(directory, header, netlist, corner, vdd, temp, cap_corner, pdk_ro
         "step_transistor_mv": step["sigma_mv"],
         "theta_transistor_pct": step["theta_pct"],
     }
+    parameters["transfer_charge_c"] = transfer_charge(parameters, step)
     details = {
+        "ota_offset_uv": offset * 1e6,
+        "input_gm_us": operating["input_gm"] * 1e6,
         "ota_white_nv": ota_figures["ota_white_nv"],
         "ota_noise_band_mhz": ota_figures["ota_noise_band_hz"] / 1e6,
         "comparator_preamp_uv": comparator["comparator_preamp_uv"],
@@ -665,14 +789,29 @@ def run_corner(directory, header, netlist, corner, vdd, temp, cap_corner, pdk_ro
     return parameters, details
 
 
-def run_model(directory, parameters_path):
-    result = subprocess.run([sys.executable, "-m", "model.coder", parameters_path], cwd=ROOT,
-                            capture_output=True, text=True)
+def transfer_charge(parameters, step):
+    """The model's charge beyond the parcels, from the up and down steps of the step run."""
+    sigma, theta = step["sigma_mv"] * 1e-3, step["theta_pct"] / 100
+    try:
+        p = coder.Parameters(**{**parameters, "transfer_charge_c": 0.0})
+        return coder.transfer_charge(p, sigma * (1 + theta), sigma * (1 - theta))
+    except (TypeError, ValueError) as error:
+        raise BenchError(f"transfer charge: {error}") from None
+
+
+MODEL_FIGURES = ["idle_noise_db", "snr_800_db", "step_mv", "step_error_pct", "theta_pct", "theta_error_pct",
+                 "idle_noise_worst_db", "idle_noise_worst_seed", "idle_tone_worst_db", "idle_tone_worst_seed",
+                 "theta_draw_min_pct", "theta_draw_max_pct"]
+
+
+def run_model(directory, parameters_path, draws=coder.DRAWS):
+    result = subprocess.run([sys.executable, "-m", "model.coder", parameters_path, "--draws", str(draws)],
+                            cwd=ROOT, capture_output=True, text=True)
     with open(os.path.join(directory, "model.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"model.coder exited with {result.returncode} (see model.log)")
-    return printed(result.stdout, ["idle_noise_db", "snr_800_db", "step_mv", "step_error_pct"], "model.coder")
+    return printed(result.stdout, MODEL_FIGURES, "model.coder")
 
 
 def environment(name):

@@ -1,3 +1,4 @@
+import argparse
 import dataclasses
 import json
 import math
@@ -11,14 +12,18 @@ BAND_HZ = (300.0, 3400.0)
 TONE_HZ = 800.0
 CLOCKS = 2 ** 22             # 4.1 s at 1.024 MHz, 0.24 Hz bins
 TONE_GUARD_BINS = 8          # signal bins left out of the noise, window main lobe is 4
+LOBE_BINS = 4                # half width of the window's main lobe
+DRAWS = 30
+DRAW_CLOCKS = 2 ** 20        # worst draw within a few tenths of a dB of 2^22 (doc/draw_record.txt)
 
-SOURCES = frozenset({"mismatch", "parcel_ktc", "ota_white", "ota_flicker", "comparator"})
+SOURCES = frozenset({"mismatch", "ota_offset", "parcel_ktc", "ota_white", "ota_flicker", "comparator"})
+STATIC = frozenset({"mismatch", "ota_offset"})
 
 POSITIVE = ("temp_k", "fs_hz", "vref_v", "c_p1_f", "c_m2_f", "c_i_f", "ota_gain",
-            "step_transistor_mv")
-NON_NEGATIVE = ("c_vg_f", "unit_mismatch", "ota_sampled_v2", "ota_flicker_v2",
+            "step_transistor_mv", "theta_transistor_pct")
+NON_NEGATIVE = ("c_vg_f", "unit_mismatch", "ota_offset_v", "ota_sampled_v2", "ota_flicker_v2",
                 "comparator_noise_v")
-SIGNED = ("theta_transistor_pct",)
+SIGNED = ("transfer_charge_c",)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -32,6 +37,8 @@ class Parameters:
     c_i_f: float
     c_vg_f: float
     unit_mismatch: float
+    ota_offset_v: float          # sigma, input-referred, differential
+    transfer_charge_c: float     # charge into C_I beyond the parcels, every transfer, both sides
     ota_gain: float
     ota_sampled_v2: float
     ota_flicker_v2: float
@@ -91,8 +98,9 @@ def load(path):
 
 # CHARGE TRANSFER
 
-def loop_terms(p, rng=None):
-    """Steps and leak of the integrator, with one mismatch draw of the units when rng is given."""
+def loop_terms(p, rng=None, offset_v=0.0):
+    """Steps and leak of the integrator, with one mismatch draw of the units when rng is given
+    and an OTA offset of offset_v (V, VGP - VGN)."""
     units_p1, units_m2 = 25, 49
     if rng is None:
         p1_sides = np.full(2, p.c_p1_f)
@@ -102,16 +110,16 @@ def loop_terms(p, rng=None):
         m2_sides = p.c_m2_f / units_m2 * (1 + p.unit_mismatch * rng.standard_normal((2, units_m2))).sum(axis=1)
     c_p1 = p1_sides.mean()
     c_m2 = m2_sides.mean()
+    held, total_up, total_down = charge_totals(p, c_p1, c_m2)
 
-    # Charge balance at one virtual ground, which sits at -y/A. The parcels leave
-    # with their share of it at the end of PH2, so y leaks and the step loses gain.
-    held = p.c_i_f * (1 + 1 / p.ota_gain) + p.c_vg_f / p.ota_gain
-    total_up = held + c_p1 / p.ota_gain
-    total_down = held + (c_p1 + c_m2) / p.ota_gain
+    # Charge into C_I, both sides summed. A top plate leaves VCMI for a virtual
+    # ground offset by v/2, so every parcel switched in takes C v/2 a side with it.
+    p1_charge = p1_sides.sum() * (p.vref_v - offset_v / 2)
+    m2_charge = m2_sides.sum() * (p.vref_v + offset_v / 2)
 
     return Loop(
-        up=p1_sides.sum() * p.vref_v / total_up,
-        down=(m2_sides.sum() - p1_sides.sum()) * p.vref_v / total_down,
+        up=(p1_charge + p.transfer_charge_c) / total_up,
+        down=(m2_charge - p1_charge - p.transfer_charge_c) / total_down,
         keep_up=held / total_up,
         keep_down=held / total_down,
         c_p1=c_p1,
@@ -119,14 +127,46 @@ def loop_terms(p, rng=None):
     )
 
 
+def charge_totals(p, c_p1, c_m2):
+    """Capacitance that holds y through PH2, and the totals that share the charge on a zero and a
+    one bit."""
+    # Charge balance at one virtual ground, which sits at -y/A. The parcels leave
+    # with their share of it at the end of PH2, so y leaks and the step loses gain.
+    held = p.c_i_f * (1 + 1 / p.ota_gain) + p.c_vg_f / p.ota_gain
+    return held, held + c_p1 / p.ota_gain, held + (c_p1 + c_m2) / p.ota_gain
+
+
+def transfer_charge(p, up_v, down_v):
+    """The charge each transfer adds beyond the parcels, such that the up step less the down step
+    is the transistors' up_v - down_v.
+
+    The charge is taken as one value of one sign for both bits, so that it moves θ and leaves the
+    mean step to the parcels.
+    """
+    if not (up_v > 0 and down_v > 0):
+        raise ValueError(f"steps of {up_v} and {down_v} V: both must be positive")
+    parcels = loop_terms(dataclasses.replace(p, transfer_charge_c=0.0))
+    _, total_up, total_down = charge_totals(p, p.c_p1_f, p.c_m2_f)
+    excess = (up_v - down_v) - (parcels.up - parcels.down)
+    return excess / (1 / total_up + 1 / total_down)
+
+
 def step_mv(p):
     loop = loop_terms(p)
     return 1e3 * (loop.up + loop.down) / 2
 
 
-def theta_pct(p):
-    loop = loop_terms(p)
+def asymmetry_pct(loop):
     return 100 * (loop.up - loop.down) / (loop.up + loop.down)
+
+
+def theta_pct(p):
+    return asymmetry_pct(loop_terms(p))
+
+
+def theta_error_pct(p):
+    """The model's θ against the transistors', in % of the transistors'."""
+    return 100 * abs(theta_pct(p) - p.theta_transistor_pct) / p.theta_transistor_pct
 
 
 def full_scale_v(p):
@@ -202,14 +242,21 @@ def noise_terms(p, loop, count, streams, sources):
     return Noise(rise, fall, decision)
 
 
-def simulate(p, x, seed=1, sources=SOURCES):
-    """Decoded output of the coder for input x (V differential), one sample a clock."""
+def drawn_loop(p, seed, sources=SOURCES):
+    """Loop terms with the units' mismatch and the OTA's offset that seed draws, and the streams
+    of the noise sources."""
     unknown = set(sources) - SOURCES
     if unknown:
         raise ValueError(f"unknown noise sources {sorted(unknown)}")
-    mismatch_rng, *streams = [np.random.default_rng(child) for child in np.random.SeedSequence(seed).spawn(5)]
+    mismatch_rng, *streams, offset_rng = [np.random.default_rng(child)
+                                          for child in np.random.SeedSequence(seed).spawn(6)]
+    offset = p.ota_offset_v * offset_rng.standard_normal() if "ota_offset" in sources else 0.0
+    return loop_terms(p, mismatch_rng if "mismatch" in sources else None, offset), streams
 
-    loop = loop_terms(p, mismatch_rng if "mismatch" in sources else None)
+
+def simulate(p, x, seed=1, sources=SOURCES):
+    """Decoded output of the coder for input x (V differential), one sample a clock."""
+    loop, streams = drawn_loop(p, seed, sources)
     noise = noise_terms(p, loop, len(x), streams, sources)
     bits = modulate(np.asarray(x, dtype=float) - noise.decision, loop.up + noise.rise, -loop.down + noise.fall,
                     loop.keep_up, loop.keep_down)
@@ -233,14 +280,26 @@ def band_power(samples, fs_hz, band=BAND_HZ):
     return power[inside].sum()
 
 
+def largest_line(samples, fs_hz, band=BAND_HZ):
+    """Power of the strongest line in band, the window's main lobe summed around each bin."""
+    freq, power = spectrum(samples, fs_hz)
+    lobe = np.convolve(power, np.ones(2 * LOBE_BINS + 1), mode="same")
+    inside = (freq >= band[0]) & (freq <= band[1])
+    return lobe[inside].max()
+
+
 # FIGURES
 # Estimates: the noise inputs come from .noise runs, the OTA gain is taken as
-# constant over the swing, kT/C assumes full settling in both phases, and the OTA
-# offset, C_I mismatch and comparator offset are left out. The 1/f sequence
-# holds no power below one over the record.
+# constant over the swing, kT/C assumes full settling in both phases, and C_I
+# mismatch and the comparator's offset are left out. The OTA offset is drawn from
+# the kit's device mismatch and the transistors' operating point, with the
+# systematic part in the transfer charge. The 1/f sequence holds no power below
+# one over the record.
 
 def below_full_scale_db(p, power):
     """How far an in-band power lies below the 800 Hz full-scale sine, in dB."""
+    if not power > 0:
+        raise ValueError(f"an in-band power of {power} V2 has no level")
     return 10 * math.log10(full_scale_v(p) ** 2 / 2 / power)
 
 
@@ -265,12 +324,89 @@ def figures(p, seed=1):
     }
 
 
+def theta_figures(p):
+    return {"theta_pct": theta_pct(p), "theta_error_pct": theta_error_pct(p)}
+
+
+# MISMATCH DRAWS
+
+def worst_draw(below_db):
+    """Index of the draw whose level lies least far below full scale."""
+    if len(below_db) == 0:
+        raise ValueError("no draws")
+    if not all(math.isfinite(value) for value in below_db):
+        raise ValueError("a draw has no finite level")
+    return int(np.argmin(below_db))
+
+
+def draw_figures(p, count=DRAWS, clocks=DRAW_CLOCKS):
+    """Idle noise and the strongest in-band idle line over seeded draws of unit mismatch and OTA
+    offset, seeds 1 to count, each draw also with its own noise."""
+    noise, lines, thetas = [], [], []
+    for seed in range(1, count + 1):
+        idle = simulate(p, np.zeros(clocks), seed)
+        noise.append(below_full_scale_db(p, band_power(idle, p.fs_hz)))
+
+        # Lines are read with the noise sources off, which would only dither them, so
+        # the figure bounds the draw's tones and does not depend on the bin width.
+        quiet = simulate(p, np.zeros(clocks), seed, STATIC)
+        lines.append(below_full_scale_db(p, largest_line(quiet, p.fs_hz)))
+        thetas.append(asymmetry_pct(drawn_loop(p, seed)[0]))
+
+    worst = worst_draw(noise)
+    return {
+        "idle_noise_worst_db": noise[worst],
+        "idle_noise_worst_seed": worst + 1,
+        "idle_tone_worst_db": lines[worst_draw(lines)],
+        "idle_tone_worst_seed": worst_draw(lines) + 1,
+        "theta_draw_min_pct": min(thetas),
+        "theta_draw_max_pct": max(thetas),
+    }
+
+
+# OVERLOAD
+
+SWING_V = 0.45               # output swing, differential peak
+TRACK_LIMIT = 2.5            # tracking error in steps, as the sine_track row
+
+
+def tracks(p, amplitude, freq_hz, periods=2, seed=1):
+    clock = np.arange(int(periods * p.fs_hz / freq_hz))
+    x = amplitude * np.sin(2 * math.pi * freq_hz * clock / p.fs_hz)
+    error = np.max(np.abs(simulate(p, x, seed) - x))
+    return error <= TRACK_LIMIT * step_mv(p) * 1e-3
+
+
+def largest_sine_v(p, freq_hz, swing_v=SWING_V, resolution=1e-3):
+    """Largest sine amplitude, V differential peak, that the loop tracks at freq_hz within the swing."""
+    if not freq_hz > 0:
+        raise ValueError(f"frequency {freq_hz} Hz must be positive")
+    if tracks(p, swing_v, freq_hz):
+        return swing_v
+    low, high = 0.0, swing_v
+    while high - low > resolution * swing_v:
+        middle = (low + high) / 2
+        if tracks(p, middle, freq_hz):
+            low = middle
+        else:
+            high = middle
+    return low
+
+
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m model.coder parameters.json", file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(prog="python3 -m model.coder", description="Figures of the coder's model")
+    parser.add_argument("parameters", help="parameter file of one corner (JSON)")
+    parser.add_argument("--draws", type=int, default=0, metavar="N",
+                        help="also print θ against the transistors and the worst of N mismatch draws")
+    arguments = parser.parse_args(argv[1:])
+    if arguments.draws < 0:
+        parser.error("--draws must not be negative")
     try:
-        result = figures(load(argv[1]))
+        p = load(arguments.parameters)
+        result = figures(p)
+        if arguments.draws:
+            result.update(theta_figures(p))
+            result.update(draw_figures(p, arguments.draws))
     except (OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -259,6 +259,158 @@ def test_slope_overload(ratio, tracks):
         assert error > 10 * SIGMA
 
 
+# TRANSFER CHARGE AND OFFSET
+
+def test_planted_transfer_charge_moves_theta_alone():
+    # With an ideal OTA, up = (P + q)/C_I and down = (M - P - q)/C_I over the
+    # parcels' charges P and M, so theta = (2P - M + 2q)/M and the mean step M/2C_I
+    # is left alone. 0.1 fC raises theta by 2q/M = 0.0833 points.
+    ideal = budget(ota_gain=1e12)
+    charged = dataclasses.replace(ideal, transfer_charge_c=0.1e-15)
+    parcels = 2 * ideal.c_m2_f * ideal.vref_v
+    assert coder.theta_pct(charged) - coder.theta_pct(ideal) == near(100 * 2 * 0.1e-15 / parcels, 1e-6)
+    assert 100 * 2 * 0.1e-15 / parcels == pytest.approx(0.0833, abs=1e-4)
+    assert coder.step_mv(charged) == near(coder.step_mv(ideal), 1e-9)
+
+
+def test_transfer_charge_from_the_steps():
+    p = budget()
+    sigma = coder.step_mv(p) * 1e-3
+
+    # Steps of the model's own mean: theta comes out exactly
+    q = coder.transfer_charge(p, sigma * 1.0211, sigma * 0.9789)
+    charged = dataclasses.replace(p, transfer_charge_c=q, theta_transistor_pct=2.11)
+    assert coder.theta_pct(charged) == near(2.11, 1e-6)
+    assert coder.theta_error_pct(charged) == pytest.approx(0, abs=1e-6)
+    assert q > 0
+
+    # Transistor steps 1% larger: the difference of the steps is matched over the
+    # model's own mean step, so theta reads 1% high
+    q = coder.transfer_charge(p, 1.01 * sigma * 1.0211, 1.01 * sigma * 0.9789)
+    charged = dataclasses.replace(p, transfer_charge_c=q, theta_transistor_pct=2.11)
+    assert coder.theta_pct(charged) == near(2.11 * 1.01, 1e-6)
+    assert coder.theta_error_pct(charged) == near(1.0, 1e-5)
+
+    # A smaller transistor theta takes charge of the other sign
+    assert coder.transfer_charge(p, sigma * 1.015, sigma * 0.985) < 0
+
+
+@pytest.mark.parametrize("up, down", [(0.0, 2e-3), (2e-3, -1e-3), (float("nan"), 2e-3)])
+def test_transfer_charge_refuses_bad_steps(up, down):
+    with pytest.raises(ValueError):
+        coder.transfer_charge(budget(), up, down)
+
+
+def test_offset_moves_theta_as_budgeted():
+    # An offset v takes (P + M/2) v from the up step less the down step and adds
+    # M v/2 to their sum, both sides summed, so theta = ((2P - M) vref - (P + M/2) v)
+    # / (M (vref + v/2)): 0.41 points lower per mV with the budget's parcels (0.40 in
+    # design review D1).
+    p = budget(ota_gain=1e12)
+    charge_p1, charge_m2, vref, offset = 2 * p.c_p1_f, 2 * p.c_m2_f, p.vref_v, 1e-3
+    expected = 100 * ((2 * charge_p1 - charge_m2) * vref - (charge_p1 + charge_m2 / 2) * offset) / (
+        charge_m2 * (vref + offset / 2))
+    shifted = coder.asymmetry_pct(coder.loop_terms(p, offset_v=offset))
+    assert shifted == near(expected, 1e-6)
+    assert shifted - coder.theta_pct(p) == pytest.approx(-0.407, abs=0.001)
+
+
+def test_offset_draws_spread_theta():
+    p = budget(ota_gain=1e12, unit_mismatch=0.0, ota_offset_v=0.5e-3)
+    thetas = [coder.asymmetry_pct(coder.drawn_loop(p, seed)[0]) for seed in range(1, 401)]
+    assert np.std(thetas) == near(0.407 * 0.5, 0.1)
+    assert np.mean(thetas) == pytest.approx(coder.theta_pct(p), abs=0.02)
+
+    # The offset has its own stream, so the units draw alike with it on or off
+    with_offset = coder.drawn_loop(budget(), 3)[0]
+    without = coder.drawn_loop(budget(), 3, coder.SOURCES - {"ota_offset"})[0]
+    assert with_offset.c_p1 == without.c_p1 and with_offset.c_m2 == without.c_m2
+    assert with_offset.up != without.up
+
+
+def test_unknown_source_fails():
+    with pytest.raises(ValueError):
+        coder.drawn_loop(budget(), 1, {"mismatch", "offset"})
+
+
+# MISMATCH DRAWS
+
+@pytest.mark.parametrize("values, worst", [([78.2, 77.1, 79.0], 1), ([79.0, 77.1, 78.2], 1),
+                                           ([77.1, 78.2], 0), ([78.2, 77.1], 1), ([80.0], 0)])
+def test_worst_draw(values, worst):
+    assert coder.worst_draw(values) == worst
+
+
+@pytest.mark.parametrize("values", [[], [78.0, float("nan")], [float("inf"), 78.0]])
+def test_worst_draw_refuses(values):
+    with pytest.raises(ValueError):
+        coder.worst_draw(values)
+
+
+@pytest.mark.parametrize("amplitudes", [(1e-3, 0.3e-3), (0.3e-3, 1e-3)])
+def test_largest_line(amplitudes):
+    clock = np.arange(2 ** 18)
+    x = sum(a * np.sin(2 * math.pi * f * clock / FS + 0.3)
+            for a, f in zip(amplitudes, (1013.0, 2477.0)))
+    x += 5e-3 * np.sin(2 * math.pi * 9000.0 * clock / FS)      # out of band
+    assert coder.largest_line(x, FS) == near(max(amplitudes) ** 2 / 2, 0.01)
+
+
+def test_draw_figures_pick_the_worst(monkeypatch):
+    # Seed s gives a white floor of variance v_s and, with the noise off, a line of
+    # amplitude a_s, so each worst figure and its seed are known.
+    p = budget()
+    variance = {1: 1e-7, 2: 4e-7, 3: 2e-7}
+    amplitude = {1: 2e-4, 2: 1e-4, 3: 5e-4}
+    clocks = 2 ** 18
+
+    def fake(p, x, seed=1, sources=coder.SOURCES):
+        if set(sources) == coder.STATIC:
+            return amplitude[seed] * np.sin(2 * math.pi * 1013.0 * np.arange(len(x)) / FS)
+        return np.random.default_rng(seed).normal(0, math.sqrt(variance[seed]), len(x))
+
+    monkeypatch.setattr(coder, "simulate", fake)
+    result = coder.draw_figures(p, 3, clocks)
+    full_scale = coder.full_scale_v(p) ** 2 / 2
+    assert result["idle_noise_worst_seed"] == 2
+    assert result["idle_noise_worst_db"] == pytest.approx(
+        10 * math.log10(full_scale / (4e-7 * 2 * (F2 - F1) / FS)), abs=0.2)
+    assert result["idle_tone_worst_seed"] == 3
+    assert result["idle_tone_worst_db"] == pytest.approx(10 * math.log10(full_scale / (5e-4 ** 2 / 2)), abs=0.05)
+
+
+def test_draws_include_the_mismatch_of_each_seed():
+    p = budget()
+    result = coder.draw_figures(p, 4, 2 ** 16)
+    thetas = [coder.asymmetry_pct(coder.drawn_loop(p, seed)[0]) for seed in range(1, 5)]
+    assert result["theta_draw_min_pct"] == min(thetas)
+    assert result["theta_draw_max_pct"] == max(thetas)
+    assert result["theta_draw_min_pct"] < coder.theta_pct(p) < result["theta_draw_max_pct"]
+
+
+# OVERLOAD CURVE
+
+@pytest.mark.parametrize("freq", [1600.0, 3400.0])
+def test_largest_sine_follows_the_slope(freq):
+    # Above the swing's corner a sine overloads at sigma fs/(2 pi f), set by the
+    # down step sigma (1 - theta), which the 2.5 sigma tracking margin lifts a little.
+    p = budget(ota_gain=1e12)
+    sigma = coder.step_mv(p) * 1e-3
+    limit = sigma * FS / (2 * math.pi * freq)
+    assert coder.largest_sine_v(p, freq) / limit == pytest.approx(1.0, abs=0.1)
+
+
+def test_largest_sine_is_the_swing_at_low_frequency():
+    p = budget(ota_gain=1e12)
+    assert coder.largest_sine_v(p, 300.0) == coder.SWING_V
+
+
+@pytest.mark.parametrize("freq", [0.0, -100.0, float("nan")])
+def test_largest_sine_refuses_bad_frequency(freq):
+    with pytest.raises(ValueError):
+        coder.largest_sine_v(budget(), freq)
+
+
 # PARAMETER FILES AND COMMAND
 
 @pytest.mark.parametrize("name", ["model_missing_key.json", "model_unknown_key.json", "model_garbled.json",
@@ -293,6 +445,29 @@ def test_command_prints_the_figures():
     assert list(figures) == ["idle_noise_db", "snr_800_db", "step_mv", "step_error_pct"]
     assert float(figures["step_mv"]) == pytest.approx(1.9998, abs=1e-4)
     assert float(figures["step_error_pct"]) == pytest.approx(0.0097, abs=1e-3)
+
+
+def test_command_prints_the_draws(tmp_path, monkeypatch):
+    p = coder.load(case("model_budget.json"))
+    result = subprocess.run([sys.executable, "-c",
+                             "import sys; from model import coder; coder.DRAW_CLOCKS = 2 ** 16; "
+                             "sys.exit(coder.main(sys.argv))", case("model_budget.json"), "--draws", "3"],
+                            cwd=ROOT, capture_output=True, text=True, check=True)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert list(figures)[:4] == ["idle_noise_db", "snr_800_db", "step_mv", "step_error_pct"]
+    assert float(figures["theta_pct"]) == pytest.approx(coder.theta_pct(p), abs=1e-4)
+    assert float(figures["theta_error_pct"]) == pytest.approx(coder.theta_error_pct(p), abs=1e-4)
+    for name in ("idle_noise_worst_db", "idle_tone_worst_db"):
+        assert 40 < float(figures[name]) < 120
+    assert float(figures["idle_noise_worst_seed"]) in (1, 2, 3)
+
+
+@pytest.mark.parametrize("arguments", [["--draws", "-1"], ["--draws", "three"]])
+def test_command_refuses_bad_draws(arguments):
+    result = subprocess.run([sys.executable, "-m", "model.coder", case("model_budget.json")] + arguments,
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stdout == ""
 
 
 def test_command_fails_on_a_garbled_file():

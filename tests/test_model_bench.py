@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import shutil
@@ -7,7 +8,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from model import bench  # noqa: E402
+from model import bench, coder  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 NETLIST = os.path.join(CASES, "model_bench_netlist.spice")
@@ -252,3 +253,154 @@ def test_noise_deck_refuses_klu(tmp_path):
         bench.write_deck(str(tmp_path / "noise.sp"), "noise deck", str(header), NETLIST, [], [], [], noise=True)
     header.write_text("* klu is left out here\n.temp 27\n")
     bench.write_deck(str(tmp_path / "noise.sp"), "noise deck", str(header), NETLIST, [], [], [], noise=True)
+
+
+# OTA OFFSET
+
+KIT = {"nmos": {"delvto": 3.9e-3, "factuo": 5e-3, "dw": 4e-9, "dl": 2e-9},
+       "pmos": {"delvto": 2.2e-3, "factuo": 3.3e-3, "dw": 4e-9, "dl": 2e-9}}
+THRESHOLD_ONLY = {kind: {"delvto": value["delvto"], "factuo": 0.0, "dw": 0.0, "dl": 0.0}
+                  for kind, value in KIT.items()}
+
+
+def test_offset_of_the_input_pair():
+    # 2.2 mV over sqrt(100 um2) a device, sqrt(2) for the pair: 0.311 mV
+    devices = {"input": ("pmos", 100e-6, 1e-6)}
+    operating = {"input": {"gm": 3e-4, "id": 1.5e-5}}
+    assert bench.offset_sigma(devices, operating, THRESHOLD_ONLY) == pytest.approx(
+        math.sqrt(2) * 0.22e-3, rel=1e-9)
+
+
+def test_offset_of_sinks_referred_by_gm():
+    # sinks of 676 um2 at 0.15 mV a device, with twice the input's gm, add 0.30 mV a device
+    devices = {"input": ("pmos", 100e-6, 1e-6), "sink": ("nmos", 104e-6, 6.5e-6)}
+    operating = {"input": {"gm": 3e-4, "id": 1.5e-5}, "sink": {"gm": 6e-4, "id": 2e-5}}
+    expected = math.sqrt(2 * (0.22e-3 ** 2 + (2 * 3.9e-3 / 26) ** 2))
+    assert bench.offset_sigma(devices, operating, THRESHOLD_ONLY) == pytest.approx(expected, rel=1e-9)
+
+
+def test_offset_of_the_current_factor():
+    # 2 nm of length on 1 um is 0.2% of the current, 40 mV of Id/gm makes 80 uV a device
+    kit = {"pmos": {"delvto": 0.0, "factuo": 0.0, "dw": 0.0, "dl": 2e-9}}
+    devices = {"input": ("pmos", 200e-6, 1e-6)}
+    operating = {"input": {"gm": 4e-4, "id": 1.6e-5}}
+    assert bench.offset_sigma(devices, operating, kit) == pytest.approx(math.sqrt(2) * 80e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("operating", [
+    {"input": {"gm": 0.0, "id": 1.5e-5}},
+    {"input": {"gm": 3e-4, "id": -1.5e-5}},
+    {"input": {"gm": float("nan"), "id": 1.5e-5}}])
+def test_offset_refuses_a_dead_operating_point(operating):
+    with pytest.raises(bench.BenchError):
+        bench.offset_sigma({"input": ("pmos", 100e-6, 1e-6)}, operating, KIT)
+
+
+OTA_NETLIST = """* offset devices
+.subckt ota vdd vss inp inn foldp foldn
+XMINP foldn inp tail tail sg13_lv_pmos w=200u l=1u ng=20
+XMINN foldp inn tail tail sg13_lv_pmos w=200u l=1u ng=20
+XMSP foldp cmc vss vss sg13_lv_nmos w=104u l=6.5u ng=8
+XMSN foldn cmc vss vss sg13_lv_nmos w=104u l=6.5u ng=8
+XMLP ldp vbp vdd vdd sg13_lv_pmos w=50u l=2u ng=5
+XMLN ldn vbp vdd vdd sg13_lv_pmos w=50u l=2u ng=5
+.ends ota
+"""
+
+
+def test_offset_devices_from_the_netlist(tmp_path):
+    path = tmp_path / "ota.spice"
+    path.write_text(OTA_NETLIST)
+    devices = bench.offset_devices(bench.read_netlist(str(path)))
+    assert devices == {"input": ("pmos", pytest.approx(200e-6), pytest.approx(1e-6)),
+                       "sink": ("nmos", pytest.approx(104e-6), pytest.approx(6.5e-6)),
+                       "load": ("pmos", pytest.approx(50e-6), pytest.approx(2e-6))}
+
+
+@pytest.mark.parametrize("old, new", [
+    ("XMSN foldn cmc vss vss sg13_lv_nmos w=104u", "XMSN foldn cmc vss vss sg13_lv_nmos w=52u"),
+    ("XMLN ldn vbp vdd vdd sg13_lv_pmos w=50u l=2u ng=5\n", ""),
+    ("XMINN foldp inn tail tail sg13_lv_pmos w=200u l=1u ng=20", "XMINN foldp inn tail tail sg13_lv_pmos w=200u l=1u m=2"),
+    ("XMINP foldn inp tail tail sg13_lv_pmos", "XMINP foldn inp tail tail sg13_hv_pmos"),
+    ("l=6.5u ng=8\nXMSN", "ng=8\nXMSN")])
+def test_bad_offset_devices_fail(tmp_path, old, new):
+    assert old in OTA_NETLIST
+    path = tmp_path / "ota.spice"
+    path.write_text(OTA_NETLIST.replace(old, new))
+    with pytest.raises(bench.BenchError):
+        bench.offset_devices(bench.read_netlist(str(path)))
+
+
+def kit_header(tmp_path, models):
+    header = tmp_path / "header.spice"
+    header.write_text(f"* tt\n.lib {models}/cornerMOSlv.lib mos_tt\n.temp 27\n")
+    return str(header)
+
+
+def test_kit_mismatch_of_the_kit(tmp_path):
+    models = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice", "models")
+    assert bench.kit_mismatch(kit_header(tmp_path, models)) == {
+        kind: {key: pytest.approx(value, rel=1e-12) for key, value in values.items()}
+        for kind, values in KIT.items()}
+
+
+def copied_models(tmp_path):
+    source = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice", "models")
+    target = tmp_path / "models"
+    target.mkdir()
+    for name in ("cornerMOSlv.lib", "sg13g2_moslv_mismatch.lib", "sg13g2_moslv_mod_mismatch.lib"):
+        shutil.copy(os.path.join(source, name), target / name)
+    return target
+
+
+@pytest.mark.parametrize("name, old, new", [
+    ("sg13g2_moslv_mod_mismatch.lib", "sg13g2_lv_pmos_delvto_mm/sqrt(m*l*w*1e12)", "sg13g2_lv_pmos_delvto_mm"),
+    ("sg13g2_moslv_mismatch.lib", ".param sg13g2_lv_nmos_dl_mm", "* .param sg13g2_lv_nmos_dl_mm"),
+    ("sg13g2_moslv_mismatch.lib", "sg13g2_lv_pmos_delvto_mm  = 0.0022", "sg13g2_lv_pmos_delvto_mm  = two")])
+def test_changed_kit_mismatch_fails(tmp_path, name, old, new):
+    models = copied_models(tmp_path)
+    text = (models / name).read_text()
+    assert old in text
+    (models / name).write_text(text.replace(old, new))
+    with pytest.raises(bench.BenchError):
+        bench.kit_mismatch(kit_header(tmp_path, models))
+
+
+def test_kit_mismatch_needs_the_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 27\n")
+    with pytest.raises(bench.BenchError):
+        bench.kit_mismatch(str(header))
+    with pytest.raises(bench.BenchError):
+        bench.kit_mismatch(str(tmp_path / "no_header.spice"))
+
+
+# TRANSFER CHARGE
+
+def corner_parameters():
+    with open(case("model_budget.json")) as handle:
+        parameters = json.load(handle)
+    return parameters
+
+
+def test_transfer_charge_from_the_step_run():
+    # Steps with the model's own mean and a theta of 2.11%: the model's theta follows
+    parameters = corner_parameters()
+    p = coder.Parameters(**parameters)
+    step = {"sigma_mv": coder.step_mv(p), "theta_pct": 2.11}
+    charged = coder.Parameters(**{**parameters, "transfer_charge_c": bench.transfer_charge(parameters, step),
+                                  "theta_transistor_pct": 2.11})
+    assert coder.theta_pct(charged) == pytest.approx(2.11, rel=1e-6)
+    assert coder.theta_error_pct(charged) == pytest.approx(0, abs=1e-5)
+
+
+@pytest.mark.parametrize("change", [{"step": {"sigma_mv": -2.0, "theta_pct": 2.1}},
+                                    {"step": {"sigma_mv": 2.0, "theta_pct": 120.0}},
+                                    {"drop": "c_i_f"}])
+def test_transfer_charge_refuses(change):
+    parameters = corner_parameters()
+    step = change.get("step", {"sigma_mv": 2.0, "theta_pct": 2.1})
+    if "drop" in change:
+        del parameters[change["drop"]]
+    with pytest.raises(bench.BenchError):
+        bench.transfer_charge(parameters, step)
