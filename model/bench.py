@@ -662,16 +662,20 @@ def run_ngspice(directory, deck, outputs):
         path = os.path.join(directory, name)
         if os.path.exists(path):
             os.remove(path)
+    # ngspice writes its notes to stderr unbuffered, and in a shared log they can split an echoed
+    # line, so stderr goes to a log of its own
     log = os.path.splitext(deck)[0] + ".log"
-    with open(os.path.join(directory, log), "w") as handle:
-        status = subprocess.run(["ngspice", "-b", deck], cwd=directory, stdout=handle,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
+    errors = os.path.splitext(deck)[0] + ".err"
+    with open(os.path.join(directory, log), "w") as out, open(os.path.join(directory, errors), "w") as err:
+        status = subprocess.run(["ngspice", "-b", deck], cwd=directory, stdout=out, stderr=err,
+                                stdin=subprocess.DEVNULL).returncode
     with open(os.path.join(directory, log)) as handle:
         text = handle.read()
-    failure = FAILURES.search(text)
+    with open(os.path.join(directory, errors)) as handle:
+        failure = FAILURES.search(text) or FAILURES.search(handle.read())
     if status != 0 or failure:
         reason = failure.group(0).strip() if failure else f"exit status {status}"
-        raise BenchError(f"{deck}: {reason} (see {log})")
+        raise BenchError(f"{deck}: {reason} (see {log} and {errors})")
     missing = [name for name in outputs if not os.path.isfile(os.path.join(directory, name))]
     if missing:
         raise BenchError(f"{deck} wrote no {', '.join(missing)}")
