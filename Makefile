@@ -89,14 +89,18 @@ noise-budget: $(BUILT)
 		--source "make noise-budget, commit $$(git rev-parse --short HEAD)"
 
 # the largest sine against frequency, from the model at typical
+# The plots need only each corner's parameters.json, which the model bench writes once its
+# simulations have ended cleanly, so a missed row does not stop them.
 overload-curve: $(BUILT)
-	signoff sim signoff/coder.toml model --corner tt --samples 0 --out build/overload_curve_runs
+	rm -rf build/overload_curve_runs
+	-signoff sim signoff/coder.toml model --corner tt --samples 0 --out build/overload_curve_runs
 	$(PYTHON) doc/plots.py --overload doc/overload_curve_tt.png --model build/overload_curve_runs \
 		--source "make overload-curve, commit $$(git rev-parse --short HEAD)"
 
 # the worst mismatch draw at the draws' record against the full record, at the three corners
 draw-record: $(BUILT)
-	signoff sim signoff/coder.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/draw_runs
+	rm -rf build/draw_runs
+	-signoff sim signoff/coder.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/draw_runs
 	$(PYTHON) doc/plots.py --draw-record doc/draw_record.txt --model build/draw_runs \
 		--source "make draw-record, commit $$(git rev-parse --short HEAD)"
 
