@@ -9,6 +9,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
+from matplotlib import ticker
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
@@ -129,6 +130,10 @@ def overload_plot(parameters, path, source):
     axis.axvspan(*coder.BAND_HZ, color="tab:green", alpha=0.15, label="300 to 3400 Hz")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("largest sine (V peak, differential)")
+    axis.set_yticks([0.1, 0.2, 0.3, 0.45])
+    axis.yaxis.set_major_formatter(ticker.FormatStrFormatter("%.2f"))
+    axis.yaxis.set_minor_formatter(ticker.NullFormatter())
+    axis.xaxis.set_major_formatter(ticker.FormatStrFormatter("%.0f"))
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(loc="lower left", fontsize=7)
     axis.set_title(f"Largest sine against frequency, model at {p.corner}", fontsize=9)
@@ -141,8 +146,8 @@ def draw_record(folder, corners, source):
              f"Worst of {coder.DRAWS} seeded mismatch draws, dB below the 800 Hz full scale, model.", ""]
     header = f"{'corner':<9}{'figure':<22}{'clocks':>10}{'worst':>9}{'seed':>6}"
     lines.append(header)
-    for corner in corners:
-        p = coder.load(os.path.join(folder, "spec", "model", corner, "parameters.json"))
+    loaded = [coder.load(os.path.join(folder, "spec", "model", corner, "parameters.json")) for corner in corners]
+    for corner, p in zip(corners, loaded):
         results = {clocks: coder.draw_figures(p, coder.DRAWS, clocks) for clocks in (coder.DRAW_CLOCKS, coder.CLOCKS)}
         for figure in ("idle_noise", "idle_tone"):
             for clocks, result in results.items():
