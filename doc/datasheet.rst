@@ -37,11 +37,17 @@ The figures below come from the runs named under Results.
      - 0.41 V peak
      - differential, where 2πfA = σ fs
    * - In-band idle noise
-     - 76.7 dB below full scale
-     - 300 to 3400 Hz, model with each corner's noise estimates
-   * - Input and output range
+     - 76.9 dB below full scale
+     - 300 to 3400 Hz, model with each corner's noise estimates, worst corner
+   * - In-band idle noise over mismatch
+     - 76.6 dB below full scale
+     - worst of 30 seeded mismatch draws, worst corner
+   * - Input range
+     - ±0.45 V up to 725 Hz, 0.096 V at 3.4 kHz
+     - differential sine, σ fs/(2πf) above 725 Hz (see Input range)
+   * - Output swing
      - ±0.45 V
-     - differential, at every frequency
+     - differential
    * - Supply power
      - 90.7 uW
      - tt, coding a 3.2 kHz sine
@@ -71,7 +77,7 @@ Pins
        start only at its release.
    * - INP, INN
      - in
-     - Differential input, common mode VDD/2, ±0.45 V differential at most.
+     - Differential input, common mode VDD/2, within the input range below.
    * - VREFP, VREFN
      - in
      - Step reference, VDD/2 ± 0.125 V.
@@ -119,6 +125,47 @@ clocks of the release at every corner.
 A decoder is an ideal integrator with the same up and down steps, followed by the band filter.
 The model's figures below use exactly that decoder.
 
+Input range
+-----------
+
+The coder overloads on slope as well as on level. The integrator moves by one step a clock at
+most, so a sine of peak A at frequency f is tracked only while 2πfA stays below σ fs. The
+largest input is the smaller of the ±0.45 V output swing and σ fs/(2πf), and the swing sets it
+only up to about 725 Hz. Above that frequency a larger sine outruns the integrator near its zero
+crossings, and the output lags until the input's slope falls back below σ fs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Frequency
+     - Largest sine at σ = 2.0 mV (V peak, differential)
+     - Model at tt, σ = 2.074 mV (V peak, differential)
+   * - 300 to 725 Hz
+     - 0.45
+     - 0.45
+   * - 800 Hz
+     - 0.407
+     - 0.423
+   * - 1 kHz
+     - 0.326
+     - 0.339
+   * - 2 kHz
+     - 0.163
+     - 0.172
+   * - 3.4 kHz
+     - 0.096
+     - 0.102
+
+The second column is the limit at the design's mean step. The model takes a sine as tracked
+while its decoded output stays within 2.5σ of the input, as the sine_track row does, and finds
+the largest such amplitude by bisection at each frequency. Its curve lies between 1% below and
+5% above σ fs/(2πf) for its own step over the band, highest at the top of the band, where the
+2.5σ allowance is a larger share of a period. The plot was made by `make overload-curve`
+(doc/plots.py) on commit d9cccbd, from the model bench's parameters at tt.
+
+.. image:: overload_curve_tt.png
+
 Results
 -------
 
@@ -128,11 +175,13 @@ where the value comes from. The runs are:
 - CI: `.ci/run` on a clean clone of commit 11eda7a, transistor level, with the integrator's
   extracted netlist in every whole-coder bench and the other blocks on their schematics with
   estimated wire loads. The circuits and decks have not changed since, up to this document.
-- Model: `signoff sim signoff/coder.toml model flow --corner tt,ss_cold,ff_hot --samples 0` on
-  commit a958f26. At each corner the model bench runs the extracted core's step, the OTA's gain
-  and .noise and the comparator's .noise, and reads the capacitors from the netlist. Its noise
-  figures are estimates from .noise, because ngspice has no periodic noise analysis.
-- Flow: the same run. The flow script routes rtl/dm_ctrl.sv with the kit's stock
+- Model: `signoff sim signoff/coder.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 2` on
+  commit e6bf85b. At each corner the model bench runs the extracted core's step, the OTA's gain,
+  operating point and .noise and the comparator's .noise, and reads the capacitors and the OTA's
+  device sizes from the netlist. Its noise figures are estimates from .noise, because ngspice
+  has no periodic noise analysis.
+- Flow: `signoff sim signoff/coder.toml model flow --corner tt,ss_cold,ff_hot --samples 0` on
+  commit a958f26. The flow script routes rtl/dm_ctrl.sv with the kit's stock
   OpenROAD flow and times it at the slow and fast Liberty corners with a 5% derate.
 
 .. list-table::
@@ -230,6 +279,13 @@ where the value comes from. The runs are:
      -
      - whole coder
      - CI
+   * - power_margin (uW), project row
+     - at most 120
+     - 90.7
+     -
+     -
+     - whole coder
+     - CI
    * - ota_pm (deg)
      - at least 60
      - 80.0
@@ -282,22 +338,36 @@ where the value comes from. The runs are:
    * - idle_noise (dB below full scale)
      - at least 70
      - 77.6
-     - 78.2
-     - 76.7
+     - 78.3
+     - 76.9
      - model
      - Model
    * - idle_noise_stretch (dB), stretch
      - at least 76
      - 77.6
-     - 78.2
-     - 76.7
+     - 78.3
+     - 76.9
      - model
+     - Model
+   * - idle_noise_margin (dB), project row
+     - at least 78
+     - 77.6
+     - 78.3
+     - 76.9
+     - model, missed at tt and ff_hot
+     - Model
+   * - idle_noise_draws (dB), project row
+     - at least 78
+     - 77.3
+     - 78.1
+     - 76.6
+     - model, worst of 30 draws, missed at tt and ff_hot
      - Model
    * - snr_800 (dB), stretch
      - at least 62
-     - 67.9
-     - 68.2
+     - 67.6
      - 67.8
+     - 67.5
      - model
      - Model
    * - model_step (%)
@@ -305,6 +375,13 @@ where the value comes from. The runs are:
      - 0.46
      - 0.41
      - 0.52
+     - model against the extracted core
+     - Model
+   * - model_theta (%), project row
+     - at most 5
+     - 0.45
+     - 0.41
+     - 0.51
      - model against the extracted core
      - Model
    * - logic_failures, logic_reset_unknowns
@@ -336,7 +413,9 @@ where the value comes from. The runs are:
      - integrator layout
      - CI
 
-Stretch rows gate nothing, and the value printed against them is the model's.
+Stretch rows gate nothing, and the value printed against them is the model's. Project rows are
+the project's own margins beyond the specification. A missed one stays open in signoff/pending
+with its reason.
 
 Waveforms
 ---------
@@ -416,6 +495,106 @@ studied further.
 
 .. image:: snr_800_tt.png
 
+Mismatch draws
+~~~~~~~~~~~~~~
+
+The idle noise above is one seeded draw (seed 1). The specification's figure is untrimmed, so
+the model bench also runs 30 seeded draws inside the model at each corner, seeds 1 to 30. Each
+draw has its own unit mismatch, OTA offset and noise sequences:
+
+- The parcel units draw the kit's cap_cmim mismatch of 1% over √(area in um2), 0.4% for a
+  2.5 um unit.
+- The OTA's offset is drawn from an input-referred σ that the model bench computes for the
+  corner. The kit's lv mismatch parameters (threshold, mobility, width and length, each scaled
+  as the kit's model card scales it) are applied to the input pair, the sinks and the loads,
+  with sizes from the netlist. Each device's current error is referred to the input by the
+  input pair's gm from the OTA deck's operating point.
+- An offset v between the virtual grounds takes C v/2 a side from every parcel switched in, so
+  it lowers θ by about 0.41 points a millivolt.
+
+Each draw runs 2^20 clocks, which keeps the draws at about a minute of CPU a corner. The in-band
+line of a draw is read on the same draw with the noise sources off, as the strongest line with
+the window's main lobe summed. The noise only dithers the lines, so this bounds the draw's
+tones, and the figure does not depend on the bin width.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure (model)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - OTA offset σ (uV, input-referred)
+     - 327
+     - 321
+     - 335
+   * - idle noise, seed 1 (dB below full scale)
+     - 77.6
+     - 78.3
+     - 76.9
+   * - idle noise, worst of 30 draws (dB)
+     - 77.3 (seed 23)
+     - 78.1 (seed 14)
+     - 76.6 (seed 26)
+   * - strongest in-band idle line, worst of 30 draws (dB)
+     - 82.8 (seed 24)
+     - 83.5 (seed 15)
+     - 82.8 (seed 24)
+   * - θ over the draws (%)
+     - 1.78 to 2.35
+     - 1.79 to 2.35
+     - 1.78 to 2.35
+
+The figures are from the Model run. The worst draw lies within 0.4 dB of seed 1, because the
+comparator's noise scrambles the idle pattern whatever θ the draw gives. `make draw-record`
+(doc/draw_record.txt, commit e027742) ran the same draws at the full 2^22 clocks. There the worst
+draw read 0.15, 0.12 and 0.09 dB higher at tt, ss_cold and ff_hot, so the shorter record errs
+low, and the strongest line was the same to 0.01 dB.
+
+The OTA's σ agrees with the 0.31 mV that 30 mismatch samples of the OTA bench gave at tt
+(design review D1). The draws spread θ over 1.78 to 2.35% at tt, less than the 1.68 to 2.59% of
+the 30 transistor samples of theta_mismatch. The mismatch of the switches and of devices outside
+the OTA's three pairs is not drawn in the model.
+
+Asymmetry in the model
+~~~~~~~~~~~~~~~~~~~~~~
+
+The model's steps come from the parcels and the reference, but every transfer also carries
+charge beyond them, from switch injection and the OTA's systematic offset (design review D1).
+Without it the model's θ is 1.87, 1.88 and 1.85% at tt, ss_cold and ff_hot, against the
+transistors' 2.11%. The model bench therefore takes that charge from the corner's step run. It
+is the charge that makes the model's up step less its down step equal the transistors', taken
+as one value of one sign on both bits, so it moves θ and leaves the mean step to the parcels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - transfer charge (fC, both sides)
+     - 0.285
+     - 0.295
+     - 0.279
+   * - θ, model (%)
+     - 2.097
+     - 2.100
+     - 2.099
+   * - θ, extracted core (%)
+     - 2.107
+     - 2.109
+     - 2.109
+   * - model_theta (% of the core's θ)
+     - 0.45
+     - 0.41
+     - 0.51
+
+The difference that remains is the model's step error, because the model matches the
+difference of the steps over its own mean step.
+
 Layout
 ------
 
@@ -436,6 +615,8 @@ signoff/pending lists what is not met yet with its reason:
   doc/failures.rst.
 - The whole coder simulates at about 5.7 CPU-seconds a clock with the extracted core, against
   the plan's 3, so CI takes about an hour instead of 30 minutes.
+- Idle noise misses the project's 78 dB margin at tt and ff_hot, for seed 1 and for the worst of
+  the 30 draws. The comparator's noise is the largest term at every corner.
 
 Outside CI, `make gates-step` (doc/gates_step_tt.txt) ran the routed gates at transistor level in
 the whole coder's step bench at tt and gave the RTL's step, 2.064 mV and θ 2.109%.

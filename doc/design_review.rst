@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements
 and the plan. They worked cases through it by hand and with small loop models, and ran no circuit
 simulation. A second review of the plan added cases S1 to S3, and a review of the first circuit, which ran
-it block by block and whole, added R1 to R8. Every finding below changed the design, and the last
+it block by block and whole, added R1 to R8. A review of the built specification added R9 to
+R16, of which R11, R12 and R16 are taken up below. Every finding below changed the design, and the last
 column says which test or run covers it and which part is still to come.
 
 .. list-table::
@@ -86,7 +87,8 @@ column says which test or run covers it and which part is still to come.
    * - D8
      - Inputs beyond the swing wind up the virtual grounds, so y stays clipped for 86 clocks.
      - costs margin
-     - The input range is stated as ±0.45 V differential at every frequency.
+     - The input range is stated as ±0.45 V differential, and R12 bounds it by slope overload
+       above 725 Hz.
      - `make overload CORNER=tt` (doc/overload_tt.txt, schematics of commit adec5a6): y
        followed the input to 0.602 V differential, the loop tracked again from the first clock
        after the input came back within ±0.45 V, and all 1,379 decisions agreed with the
@@ -193,3 +195,32 @@ column says which test or run covers it and which part is still to come.
        (doc/gates_step_tt.txt) ran the routed gates at transistor level in the whole coder's
        step bench at tt and gave the RTL's step, 2.064 mV and θ 2.109%. In the simulation view
        the path takes 1.8 ns at tt. Covered now.
+   * - R11
+     - Idle noise was judged on one mismatch draw, 0.7 dB over the stretch row at ff_hot. Over
+       mismatch θ spreads from 1.68 to 2.59%, and for part of that range an idle line can fall
+       in the band.
+     - costs margin on the main figure
+     - The model bench runs 30 seeded draws of unit mismatch and OTA offset inside the model at
+       each corner, and prints the worst idle noise and the worst in-band idle line. The OTA's
+       offset σ comes from the kit's mismatch parameters and the OTA deck's operating point.
+     - Project rows idle_noise_margin and idle_noise_draws (at least 78 dB). The Model run of
+       the datasheet gives 77.3, 78.1 and 76.6 dB for the worst draw and 82.8 dB for the worst
+       line. Both rows are open in signoff/pending until the comparator is quieter. The model's
+       tests check the offset's θ shift, the worst-draw choice in both orders and the line
+       reading, and the bench's tests the offset σ from given areas and the kit's card.
+   * - R12
+     - The datasheet's input range of ±0.45 V at every frequency ignored slope overload.
+     - false figure
+     - The datasheet gives the range as the overload curve, with a plot of the largest sine
+       against frequency from the model.
+     - Datasheet, Input range, and `make overload-curve`. The model's tests check the largest
+       sine against σ fs/(2πf) at 1.6 and 3.4 kHz and the swing at 300 Hz.
+   * - R16
+     - The model's θ was 1.87, 1.88 and 1.85% where the extracted core gives 2.11%, because its
+       steps left out the charge each transfer adds beyond the parcels.
+     - costs the model's fidelity
+     - The model bench takes that charge from the corner's step run, as one charge of one sign
+       on both bits, so the mean step stays the parcels'.
+     - Project row model_theta (at most 5%), met with 0.45, 0.41 and 0.51% in the Model run of
+       the datasheet. The model's tests plant a charge and check θ, the round trip from given
+       steps and the sign.

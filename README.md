@@ -33,8 +33,9 @@ III.
 The transistor figures below are from `.ci/run` on a clean clone of commit 11eda7a (`signoff run`
 on signoff/coder.toml and signoff/integrator.toml, SIGNOFF OPEN and SIGNOFF PASS after 56 minutes on
 8 cores), from transistor-level simulation. The circuits and decks have not changed since. The
-model and flow rows are from `signoff sim signoff/coder.toml model flow --corner
-tt,ss_cold,ff_hot --samples 0` on commit a958f26. doc/datasheet.rst has the same table with the
+model rows are from `signoff sim signoff/coder.toml model --corner tt,ss_cold,ff_hot --samples 0
+-j 2` on commit e6bf85b, and the flow rows from `signoff sim signoff/coder.toml model flow
+--corner tt,ss_cold,ff_hot --samples 0` on commit a958f26. doc/datasheet.rst has the same table with the
 source of every figure, the noise budget and the plots. The integrator is its extracted netlist in every
 whole-coder bench, and the OTA, comparator, clock generator and logic buffers are schematics with
 estimated wire loads. Every whole-coder transient of that run reached its end, and no
@@ -52,6 +53,7 @@ closed-loop decision went against the preamplifier's sign.
 | idle_theta (%) | 1.0 to 3.0 | 2.113 | 2.092 | 2.110 | met |
 | startup (clocks) | at most 20 | 12 | 13 | 0 | met |
 | power (uW) | at most 200 | 90.7 | | | met |
+| power_margin (uW), project row | at most 120 | 90.7 | | | met |
 | ota_pm (deg) | at least 60 | 80.0 | 81.5 | 77.6 | met |
 | ota_cm_pm (deg) | at least 60 | 91.5 | 93.1 | 92.6 | met |
 | ota_dc_gain (dB) | at least 66 | 87.7 | 88.2 | 85.8 | met |
@@ -63,10 +65,13 @@ closed-loop decision went against the preamplifier's sign.
 | idle, ramp and sine wrong decisions | 0 | 0 of 288, 0 of 200, 0 of 320 | 0 of 288, 0 of 200 | 0 of 288, 0 of 200 | met |
 | logic_failures, logic_reset_unknowns | 0 | 0, 0 | | | met |
 | DRC errors, LVS (integrator) | 0, match | 0, 341 devices and 17 ports | | | met |
-| idle_noise (dB below full scale), model | at least 70 | 77.6 | 78.2 | 76.7 | met |
-| idle_noise_stretch (dB), model, stretch | at least 76 | 77.6 | 78.2 | 76.7 | met |
-| snr_800 (dB), model, stretch | at least 62 | 67.9 | 68.2 | 67.8 | met |
+| idle_noise (dB below full scale), model | at least 70 | 77.6 | 78.3 | 76.9 | met |
+| idle_noise_stretch (dB), model, stretch | at least 76 | 77.6 | 78.3 | 76.9 | met |
+| idle_noise_margin (dB), model, project row | at least 78 | 77.6 | 78.3 | 76.9 | pending |
+| idle_noise_draws (dB), worst of 30 draws, project row | at least 78 | 77.3 | 78.1 | 76.6 | pending |
+| snr_800 (dB), model, stretch | at least 62 | 67.6 | 67.8 | 67.5 | met |
 | model_step (%), model against the extracted core | at most 3 | 0.46 | 0.41 | 0.52 | met |
+| model_theta (%), model against the extracted core, project row | at most 5 | 0.45 | 0.41 | 0.51 | met |
 | flow_slack_slow, flow_slack_fast (ns) | at least 0 | 0.422, 0.143 | | | met |
 | flow_violations | 0 | 0 | | | met |
 
@@ -96,7 +101,7 @@ bf5ba09 and the other two on those of commit adec5a6, before the core was drawn.
 | VDD, VSS | supply | 1.14 to 1.26 V |
 | CLK | in | 1.024 MHz; PH1 while high, PH2 while low |
 | RST_N | in | low resets; INT_RST holds the integrator for 12 clocks after it rises |
-| INP, INN | in | differential input, common mode VDD/2, ±0.45 V differential at most |
+| INP, INN | in | differential input, common mode VDD/2, ±0.45 V differential up to 725 Hz and σfs/(2πf) above (0.096 V at 3.4 kHz) |
 | VREFP, VREFN | in | step reference, VDD/2 ± 0.125 V |
 | VCM | in | output common mode, VDD/2 |
 | VCMI | in | OTA and comparator input common mode, 0.30 V |
@@ -146,6 +151,8 @@ make flow                   # the logic's OpenROAD flow and its slacks
 make gates-step             # outside CI: the routed gates at transistor level in the step bench
 make doc-plots              # the datasheet's plots from the step, idle and model runs at tt
 make noise-budget           # the model's idle noise source by source (doc/noise_budget.txt)
+make overload-curve         # the largest sine against frequency from the model (doc/overload_curve_tt.png)
+make draw-record            # the worst mismatch draw at 2^20 against 2^22 clocks (doc/draw_record.txt)
 ```
 
 CI runs `.ci/run`, which installs make and the Python packages in requirements.txt (KLayout's
@@ -238,6 +245,17 @@ model's step is compared with the transistors' (model_step). tests/test_model.py
 model against known answers: the idle tones and their powers at two values of θ, granular noise,
 the comparator's term, kT/C, OTA and 1/f noise, the step and slope overload.
 
+Every transfer also carries charge beyond the parcels, from switch injection and the OTA's
+systematic offset. The bench takes it from the core's step run as one charge of one sign on
+both bits, so the model's θ follows the transistors' (model_theta) while its mean step stays the
+parcels' (model_step). The bench also computes the OTA's input-referred offset σ from the kit's
+lv mismatch parameters for the input pair, sinks and loads, with their gm from the OTA deck's
+operating point. With `--draws 30` the model then runs 30 seeded draws of unit mismatch and OTA
+offset, 2^20 clocks each, and prints the worst idle noise (idle_noise_worst_db) and the worst
+in-band idle line, read with the noise sources off (idle_tone_worst_db). The draws take about a
+minute of CPU a corner, and the whole model bench about two (`/usr/bin/time -v` on the run
+above: 381 CPU-seconds for the three corners).
+
 ## Logic flow
 
 flow/run.sh runs the kit's stock OpenROAD flow on rtl/dm_ctrl.sv with the slow and fast Liberty
@@ -249,5 +267,6 @@ has no constraint. The routed logic is 34 cells (`make flow` on commit 89d10bd).
 ## Open items
 
 signoff/pending lists every row that is not met yet, with its reason: the clock generator's
-misses at the crossings (three attempts to mend them are recorded in doc/failures.rst) and the
-CPU budget. CI prints the list before it runs signoff.
+misses at the crossings (three attempts to mend them are recorded in doc/failures.rst), the
+CPU budget, and the model's 78 dB idle-noise margin at tt and ff_hot, which waits on a quieter
+comparator. CI prints the list before it runs signoff.
