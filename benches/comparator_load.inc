@@ -5,28 +5,30 @@
 * source and body sit at VDD, so each gate sees its full channel as load.
 .subckt comparator_load VDD VSS INP INN FBP FBN VCMI PH1 PH1B PH2 PH2B PH2E
 
-XCSP topp botp cap_cmim w=40u l=40u
-XCSN topn botn cap_cmim w=40u l=40u
+XCSP1 topp botp cap_cmim w=70u l=70u
+XCSP2 topp botp cap_cmim w=70u l=70u
+XCSN1 topn botn cap_cmim w=70u l=70u
+XCSN2 topn botn cap_cmim w=70u l=70u
 
-XTINP botp PH2 INP VSS sg13_lv_nmos w=1u l=0.13u
-XTIPP botp PH2B INP VDD sg13_lv_pmos w=2u l=0.13u
-XTINN botn PH2 INN VSS sg13_lv_nmos w=1u l=0.13u
-XTIPN botn PH2B INN VDD sg13_lv_pmos w=2u l=0.13u
+XTINP botp PH2 INP VSS sg13_lv_nmos w=16u l=0.13u ng=8
+XTIPP botp PH2B INP VDD sg13_lv_pmos w=32u l=0.13u ng=8
+XTINN botn PH2 INN VSS sg13_lv_nmos w=16u l=0.13u ng=8
+XTIPN botn PH2B INN VDD sg13_lv_pmos w=32u l=0.13u ng=8
 
-XTFNP botp PH1 FBP VSS sg13_lv_nmos w=1u l=0.13u
-XTFPP botp PH1B FBP VDD sg13_lv_pmos w=2u l=0.13u
-XTFNN botn PH1 FBN VSS sg13_lv_nmos w=1u l=0.13u
-XTFPN botn PH1B FBN VDD sg13_lv_pmos w=2u l=0.13u
+XTFNP botp PH1 FBP VSS sg13_lv_nmos w=16u l=0.13u ng=8
+XTFPP botp PH1B FBP VDD sg13_lv_pmos w=32u l=0.13u ng=8
+XTFNN botn PH1 FBN VSS sg13_lv_nmos w=16u l=0.13u ng=8
+XTFPN botn PH1B FBN VDD sg13_lv_pmos w=32u l=0.13u ng=8
 
-XRSP topp PH2E VCMI VSS sg13_lv_nmos w=0.6u l=0.13u
-XRSN topn PH2E VCMI VSS sg13_lv_nmos w=0.6u l=0.13u
+XRSP topp PH2E VCMI VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XRSN topn PH2E VCMI VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
 XWTP topp VSS cparasitic c=5f
 XWTN topn VSS cparasitic c=5f
 XWBP botp VSS cparasitic c=5f
 XWBN botn VSS cparasitic c=5f
 
-XPIP VDD topp VDD VDD sg13_lv_pmos w=32u l=1u ng=8
-XPIN VDD topn VDD VDD sg13_lv_pmos w=32u l=1u ng=8
+XPIP VDD topp VDD VDD sg13_lv_pmos w=96u l=1u ng=12
+XPIN VDD topn VDD VDD sg13_lv_pmos w=96u l=1u ng=12
 
 .ends comparator_load

@@ -3,21 +3,25 @@
 * SUBTRACTOR
 * The top plates are released by PH2E before PH2 opens, so the held charge is
 * set at VCMI and each top plate sits at VCMI + FB - IN during PH1.
-XCSP topp botp cap_cmim w=40u l=40u              ; 2.4 pF, sampled kT/C near 70 uV hot with the gate load
-XCSN topn botn cap_cmim w=40u l=40u
+XCSP1 topp botp cap_cmim w=70u l=70u   ; two squares a side, 14.7 pF, sampled kT/C near 29 uV hot
+XCSP2 topp botp cap_cmim w=70u l=70u
+XCSN1 topn botn cap_cmim w=70u l=70u
+XCSN2 topn botn cap_cmim w=70u l=70u
 
-XTINP botp PH2 INP VSS sg13_lv_nmos w=1u l=0.13u  ; input TG, about 3 kOhm, settles 2.4 pF in tens of ns
-XTIPP botp PH2B INP VDD sg13_lv_pmos w=2u l=0.13u
-XTINN botn PH2 INN VSS sg13_lv_nmos w=1u l=0.13u
-XTIPN botn PH2B INN VDD sg13_lv_pmos w=2u l=0.13u
+* Both TG halves are near threshold at mid-rail at ss_cold (1.14 V, -20 C), so
+* they are sized for that case. Fingers stay at 2 and 4 um.
+XTINP botp PH2 INP VSS sg13_lv_nmos w=16u l=0.13u ng=8   ; input TG, 1.6 kOhm at mid-rail at ss_cold, settles 16 pF in PH2
+XTIPP botp PH2B INP VDD sg13_lv_pmos w=32u l=0.13u ng=8
+XTINN botn PH2 INN VSS sg13_lv_nmos w=16u l=0.13u ng=8
+XTIPN botn PH2B INN VDD sg13_lv_pmos w=32u l=0.13u ng=8
 
-XTFNP botp PH1 FBP VSS sg13_lv_nmos w=1u l=0.13u  ; feedback TG, same as the input TG
-XTFPP botp PH1B FBP VDD sg13_lv_pmos w=2u l=0.13u
-XTFNN botn PH1 FBN VSS sg13_lv_nmos w=1u l=0.13u
-XTFPN botn PH1B FBN VDD sg13_lv_pmos w=2u l=0.13u
+XTFNP botp PH1 FBP VSS sg13_lv_nmos w=16u l=0.13u ng=8   ; feedback TG, same as the input TG
+XTFPP botp PH1B FBP VDD sg13_lv_pmos w=32u l=0.13u ng=8
+XTFNN botn PH1 FBN VSS sg13_lv_nmos w=16u l=0.13u ng=8
+XTFPN botn PH1B FBN VDD sg13_lv_pmos w=32u l=0.13u ng=8
 
-XRSP topp PH2E VCMI VSS sg13_lv_nmos w=0.6u l=0.13u  ; small for low injection, still settles in PH2E
-XRSN topn PH2E VCMI VSS sg13_lv_nmos w=0.6u l=0.13u
+XRSP topp PH2E VCMI VSS sg13_lv_nmos w=4u l=0.13u ng=2   ; 0.6 kOhm at ss_cold, small beside the input TG
+XRSN topn PH2E VCMI VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
 XWTP topp VSS cparasitic c=5f
 XWTN topn VSS cparasitic c=5f
@@ -26,23 +30,26 @@ XWBN botn VSS cparasitic c=5f
 
 * BIAS
 XNB IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=2u   ; 5 uA diode on the pin
-XNM pbias IBIAS VSS VSS sg13_lv_nmos w=0.8u l=2u ; 1 uA, keeps the preamp within 10 uA
+XNM pbias IBIAS VSS VSS sg13_lv_nmos w=0.8u l=2u ; 1 uA
 XPB pbias pbias VDD VDD sg13_lv_pmos w=2u l=1u
-XPT1 tail pbias VDD VDD sg13_lv_pmos w=6u l=1u ng=3   ; 3 units each, 9 uA tail
+XPT1 tail pbias VDD VDD sg13_lv_pmos w=6u l=1u ng=3   ; 3 units each, 18 uA tail for the pair's thermal noise
 XPT2 tail pbias VDD VDD sg13_lv_pmos w=6u l=1u ng=3
 XPT3 tail pbias VDD VDD sg13_lv_pmos w=6u l=1u ng=3
+XPT4 tail pbias VDD VDD sg13_lv_pmos w=6u l=1u ng=3
+XPT5 tail pbias VDD VDD sg13_lv_pmos w=6u l=1u ng=3
+XPT6 tail pbias VDD VDD sg13_lv_pmos w=6u l=1u ng=3
 
 * PREAMPLIFIER
 * Body tied to the tail to win headroom at the 0.5 V input common mode.
-XPIP outn topp tail tail sg13_lv_pmos w=32u l=1u ng=8   ; weak inversion, 32 um2 trades 1/f against gate load
-XPIN outp topn tail tail sg13_lv_pmos w=32u l=1u ng=8
+XPIP outn topp tail tail sg13_lv_pmos w=96u l=1u ng=12   ; weak inversion, 96 um2 for 1/f, top-plate share near 0.91
+XPIN outp topn tail tail sg13_lv_pmos w=96u l=1u ng=12
 
-XNDP outn outn VSS VSS sg13_lv_nmos w=2u l=8u      ; diode load, long for low gm and 1/f
-XNDN outp outp VSS VSS sg13_lv_nmos w=2u l=8u
-XNXP outn outp VSS VSS sg13_lv_nmos w=1.7u l=8u    ; cross-coupled at 0.85 of the diode, gain near 20
-XNXN outp outn VSS VSS sg13_lv_nmos w=1.7u l=8u
+XNDP outn outn VSS VSS sg13_lv_nmos w=4u l=8u      ; diode load, long for low gm and 1/f, width doubled with the current
+XNDN outp outp VSS VSS sg13_lv_nmos w=4u l=8u
+XNXP outn outp VSS VSS sg13_lv_nmos w=3.4u l=8u    ; cross-coupled at 0.85 of the diode, gain near 20
+XNXN outp outn VSS VSS sg13_lv_nmos w=3.4u l=8u
 
-XCL outp outn cap_cmim w=33u l=33u               ; 1.6 pF across, pole near 200 kHz limits the noise bandwidth
+XCL outp outn cap_cmim w=46u l=46u               ; 3.2 pF across, pole near 200 kHz limits the noise bandwidth
 
 * The output pole is slower than a clock, so the outputs are shorted in PH2
 * to keep the previous decision's input out of the next one.

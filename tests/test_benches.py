@@ -63,10 +63,12 @@ def test_comparator_load_follows_the_comparator():
 def test_a_changed_size_or_missing_device_is_seen():
     comparator = subcircuit("spice/comparator.spice", "comparator")
     load = subcircuit("benches/comparator_load.inc", "comparator_load")
-    resized = dict(load, XCSP=[f.replace("40u", "45u") for f in load["XCSP"]])
-    assert mismatches(comparator, resized) == ["XCSP differs in model or size"]
+    resized = dict(load, XCSP1=[f.replace("70u", "75u") for f in load["XCSP1"]])
+    assert mismatches(comparator, resized) == ["XCSP1 differs in model or size"]
     dropped = {name: fields for name, fields in load.items() if name != "XPIN"}
     assert mismatches(comparator, dropped) == ["XPIN missing from the load"]
+    one_square = {name: fields for name, fields in load.items() if name != "XCSN2"}
+    assert mismatches(comparator, one_square) == ["XCSN2 missing from the load"]
     moved = dict(load, XRSP=["topn" if f == "topp" else f for f in load["XRSP"]])
     assert mismatches(comparator, moved) == ["XRSP has topn where the comparator has topp"]
 
