@@ -11,12 +11,18 @@ VCMI vcmi 0 0.3
 * PHASES
 * Each phase is its own source through 100 Ohm. PHC is the complement of PH1E,
 * which falls 4 ns before PH1.
+* The run starts at the end of a PH2 with the StrongARM in reset, so that every
+* plate has a DC path and the operating point has one solution. PH2 and PH2E
+* repeat from 12 ns and 8 ns on, a clock apart.
 VPH1 ph1_s 0 PULSE(0 {vdd} 20n 2n 2n 465.28125n {tper})
 VPH1B ph1b_s 0 PULSE({vdd} 0 20n 2n 2n 465.28125n {tper})
-VPHC phc_s 0 PULSE({vdd} 0 20n 2n 2n 461.28125n {tper})
-VPH2 ph2_s 0 PULSE(0 {vdd} 508.28125n 2n 2n 465.28125n {tper})
-VPH2B ph2b_s 0 PULSE({vdd} 0 508.28125n 2n 2n 465.28125n {tper})
-VPH2E ph2e_s 0 PULSE(0 {vdd} 508.28125n 2n 2n 461.28125n {tper})
+VPHC phc_s 0 PULSE(0 {vdd} 483.28125n 2n 2n 511.28125n {tper})
+VPH2 ph2_s 0 PWL(0 {vdd} 10n {vdd} 12n 0 508.28125n 0 510.28125n {vdd} 975.5625n {vdd}
++ 977.5625n 0 {tper+12n} 0) r=12n
+VPH2B ph2b_s 0 PWL(0 0 10n 0 12n {vdd} 508.28125n {vdd} 510.28125n 0 975.5625n 0
++ 977.5625n {vdd} {tper+12n} {vdd}) r=12n
+VPH2E ph2e_s 0 PWL(0 {vdd} 6n {vdd} 8n 0 508.28125n 0 510.28125n {vdd} 971.5625n {vdd}
++ 973.5625n 0 {tper+8n} 0) r=8n
 RPH1 ph1_s ph1 100
 RPH1B ph1b_s ph1b 100
 RPHC phc_s phc 100
@@ -26,8 +32,9 @@ RPH2E ph2e_s ph2e 100
 
 * INPUT AND FEEDBACK
 * Decisions 1 to 15, one a clock: FB - IN of +-1 mV and +-0.3 V at FB common
-* modes of 0.4 V, 0.8 V and vdd/2. IN moves in mid PH1, FB in mid PH2.
-VINP inp_s 0 PWL(0n {vdd/2} 244.141n {vdd/2} 246.141n {vdd/2-0.05} 1220.7n {vdd/2-0.05} 
+* modes of 0.4 V, 0.8 V and vdd/2. IN moves in mid PH1, FB in mid PH2. IN
+* starts 0.1 V up for the first PH2, so that decision 0 is a clear low.
+VINP inp_s 0 PWL(0n {vdd/2+0.05} 14n {vdd/2+0.05} 16n {vdd/2} 244.141n {vdd/2} 246.141n {vdd/2-0.05} 1220.7n {vdd/2-0.05} 
 + 1222.7n {vdd/2+0.05} 2197.27n {vdd/2+0.05} 2199.27n {vdd/2+0.05} 3173.83n {vdd/2+0.05} 
 + 3175.83n {vdd/2+0.05} 4150.39n {vdd/2+0.05} 4152.39n {vdd/2-0.1} 5126.95n {vdd/2-0.1} 
 + 5128.95n {vdd/2-0.1} 6103.52n {vdd/2-0.1} 6105.52n {vdd/2} 7080.08n {vdd/2} 
@@ -35,7 +42,7 @@ VINP inp_s 0 PWL(0n {vdd/2} 244.141n {vdd/2} 246.141n {vdd/2-0.05} 1220.7n {vdd/
 + 9035.2n {vdd/2-0.05} 10009.8n {vdd/2-0.05} 10011.8n {vdd/2-0.05} 10986.3n {vdd/2-0.05} 
 + 10988.3n {vdd/2} 11962.9n {vdd/2} 11964.9n {vdd/2} 12939.5n {vdd/2} 12941.5n {vdd/2} 
 + 13916n {vdd/2} 13918n {vdd/2+0.05})
-VINN inn_s 0 PWL(0n {vdd/2} 244.141n {vdd/2} 246.141n {vdd/2+0.05} 1220.7n {vdd/2+0.05} 
+VINN inn_s 0 PWL(0n {vdd/2-0.05} 14n {vdd/2-0.05} 16n {vdd/2} 244.141n {vdd/2} 246.141n {vdd/2+0.05} 1220.7n {vdd/2+0.05} 
 + 1222.7n {vdd/2-0.05} 2197.27n {vdd/2-0.05} 2199.27n {vdd/2-0.05} 3173.83n {vdd/2-0.05} 
 + 3175.83n {vdd/2-0.05} 4150.39n {vdd/2-0.05} 4152.39n {vdd/2+0.1} 5126.95n {vdd/2+0.1} 
 + 5128.95n {vdd/2+0.1} 6103.52n {vdd/2+0.1} 6105.52n {vdd/2} 7080.08n {vdd/2} 
@@ -66,6 +73,14 @@ RFBN fbn_s fbn 1k
 XDUT vdd 0 inp inn fbp fbn vcmi ibias ph1 ph1b ph2 ph2b ph2e phc cmp comparator
 XLOAD cmp_load cmp vdd 0 sg13g2_inv_1
 XWCMP cmp 0 cparasitic c=20f
+
+* LATCH PRESET
+* An NMOS holds CMP of both copies low for the first 10 ns, in agreement with
+* decision 0, so that the SR latches start in one state.
+VPRE pre_s 0 PWL(0 {vdd} 10n {vdd} 12n 0)
+RPRE pre_s pre 100
+XPRE cmp pre 0 0 sg13_lv_nmos w=2u l=0.13u
+XPREN n_cmp pre 0 0 sg13_lv_nmos w=2u l=0.13u
 
 * NOISE AND GAIN COPY
 * Held in PH1 with the top plates tied to VCMI at the operating point, which
@@ -111,7 +126,15 @@ let fl_cross = noise2.onoise_total_n.xnoise.xnxp.nsg13_lv_nmos_flicker
 let out_flicker = sqrt(2*(fl_input^2 + fl_diode^2 + fl_cross^2))
 let out_thermal = sqrt(out_preamp^2 - out_flicker^2)
 
-save v(vdd) v(phc) v(cmp) v(fbp) v(fbn) v(xdut.outp) v(xdut.outn) v(xnoise.outp) v(xnoise.outn) v(xnoise.topp) v(xnoise.topn) i(vvdd)
+* SAMPLING CAPACITANCE
+* The copy's top plates are held at VCMI, so the current from FBP at 1 kHz
+* gives the capacitance between the plates. The switches' junctions on the
+* bottom plate add about 1% to it.
+ac lin 1 1k 1k
+let sampling = mag(i(vnfp))/(2*pi*1e3)
+set sampling = $&sampling
+
+save v(vdd) v(phc) v(cmp) v(fbp) v(fbn) v(inp_s) v(inn_s) v(xdut.botp) v(xdut.botn) v(xdut.topp) v(xdut.topn) v(xdut.outp) v(xdut.outn) v(xnoise.outp) v(xnoise.outn) v(xnoise.topp) v(xnoise.topn) i(vvdd)
 tran 2n 16.2u
 
 let tper = 976.5625e-9
@@ -146,6 +169,26 @@ while k le ndec
   let k = k + 1
 end
 let decision_ns = worst*1e9
+
+* SAMPLING
+* Charge held on the sampling capacitors at the end of each PH2E against the
+* input source, differential.
+let sample_error_uv = 0
+let k = 0
+while k lt ndec
+  let held = k*tper + 971e-9
+  meas tran bot_p find v(xdut.botp) at=$&held
+  meas tran bot_n find v(xdut.botn) at=$&held
+  meas tran top_p find v(xdut.topp) at=$&held
+  meas tran top_n find v(xdut.topn) at=$&held
+  meas tran in_p find v(inp_s) at=$&held
+  meas tran in_n find v(inn_s) at=$&held
+  let error = abs((bot_p - top_p) - (bot_n - top_n) - (in_p - in_n))*1e6
+  if error gt sample_error_uv
+    let sample_error_uv = error
+  end
+  let k = k + 1
+end
 
 * GLITCHES
 * Every CMP transition after the first decision, less those the sequence asks for.
@@ -207,12 +250,14 @@ let share = (topp_step - topn_step - topp_zero + topn_zero)/1e-3
 
 * NOISE FIGURES
 * noise_uv is the .noise sum over the preamplifier's own bandwidth, referred
-* by its DC gain. ktc_uv is the kT/C of both top plates (2.41 pF plus the gate
-* load) referred by the same share. At the strobe the preamplifier has settled
-* only to strobe_gain/preamp_gain of its DC gain after the PH2 short, so
-* noise_strobe_uv scales the thermal part by sqrt(1 - (1 - s)^2)/s.
+* by its DC gain. ktc_uv is the kT/C of both top plates (the measured sampling
+* capacitance plus the gate load) referred by the same share. At the strobe
+* the preamplifier has settled only to strobe_gain/preamp_gain of its DC gain
+* after the PH2 short, so noise_strobe_uv scales the thermal part by
+* sqrt(1 - (1 - s)^2)/s.
 let noise_uv = noise2.out_preamp/preamp_gain*1e6
-let ktc_uv = sqrt(2*1.380649e-23*($temp + 273.15)/(2.406e-12*share))*1e6
+let sampling_pf = $sampling*1e12
+let ktc_uv = sqrt(2*1.380649e-23*($temp + 273.15)/($sampling*share))*1e6
 let noise_total_uv = sqrt(noise_uv^2 + ktc_uv^2)
 let settled = strobe_gain/preamp_gain
 let thermal_uv = noise2.out_thermal/preamp_gain*1e6*sqrt(1 - (1 - settled)^2)/settled
@@ -227,6 +272,8 @@ echo "preamp_gain = $&preamp_gain"
 echo "strobe_gain = $&strobe_gain"
 echo "offset_mv = $&offset_mv"
 echo "top_share = $&share"
+echo "sampling_pf = $&sampling_pf"
+echo "sample_error_uv = $&sample_error_uv"
 echo "noise_uv = $&noise_uv"
 echo "ktc_uv = $&ktc_uv"
 echo "noise_total_uv = $&noise_total_uv"
