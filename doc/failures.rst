@@ -57,6 +57,22 @@ Comparator
   frequency. The sum now stops at 100 MHz, about 500 times the preamplifier's pole.
 - The 150 fF integration capacitors that lower the StrongARM's noise slowed the ss_cold decision
   from 1.3 to 4.6 ns, still within the 12 ns budget.
+- With 2.4 pF a side the comparator's estimate was 84 uV at ff_hot, about half of it kT/C, and
+  idle noise 76.7 dB there. Two 75 um squares a side with the switches four times wider gave 4
+  wrong decisions at ss_cold. Both halves of a TG are near threshold at mid-rail at 1.14 V and
+  -20 C (28 kOhm for the old 1/2 um TG), so the bottom plates settled with a time constant near
+  100 ns and the sampled input kept up to 6 mV of the previous level. The TGs are now 16/32 um
+  (1.6 kOhm there) and the capacitors two 70 um squares a side (14.7 pF), which leaves at most
+  39 uV at ss_cold. The old circuit left up to 2.4 mV there, ahead of the 1 mV decision 7, and
+  passed only because the error had that decision's sign.
+- A TG of single 12 and 24 um fingers conducted less at mid-rail at ss_cold than one of 8 and
+  16 um (8.3 against 1.9 kOhm at 0.65 V), so its capacitors settled slower. The TGs now use
+  fingers of 2 and 4 um.
+- The comparator bench's operating point came only from ngspice's transient fallback at ss_cold.
+  At t = 0 every switch was open, so both plates floated, and the StrongARM was evaluating a tie.
+  The bench now starts at the end of a PH2 with PHC low, and an NMOS holds both copies' CMP low
+  for 10 ns. With a 1 um preset NMOS the operating point still took gmin stepping at ss_cold. At
+  2 um it converges directly at the three corners.
 
 Clock generator and logic
 -------------------------
