@@ -70,14 +70,18 @@ RTPN tpn vcmi 1e12
 RTMN tmn vcmi 1e12
 
 * COMPARATOR SAMPLING CAPACITORS, CONNECTED IN PH1
-XTNP lp ph1 bsp vss sg13_lv_nmos w=1u l=0.13u
-XTPP lp ph1b bsp vdd sg13_lv_pmos w=2u l=0.13u
-XCSP tsp bsp cap_cmim w=40u l=40u
-XPSP tsp vss cparasitic c=470f
-XTNN ln ph1 bsn vss sg13_lv_nmos w=1u l=0.13u
-XTPN ln ph1b bsn vdd sg13_lv_pmos w=2u l=0.13u
-XCSN tsn bsn cap_cmim w=40u l=40u
-XPSN tsn vss cparasitic c=470f
+* The top plate's 1.4 pF is the preamplifier's gate and its wiring, from the top-plate share of
+* 0.91 that the comparator bench prints at tt.
+XTNP lp ph1 bsp vss sg13_lv_nmos w=16u l=0.13u ng=8
+XTPP lp ph1b bsp vdd sg13_lv_pmos w=32u l=0.13u ng=8
+XCSP1 tsp bsp cap_cmim w=70u l=70u
+XCSP2 tsp bsp cap_cmim w=70u l=70u
+XPSP tsp vss cparasitic c=1.4p
+XTNN ln ph1 bsn vss sg13_lv_nmos w=16u l=0.13u ng=8
+XTPN ln ph1b bsn vdd sg13_lv_pmos w=32u l=0.13u ng=8
+XCSN1 tsn bsn cap_cmim w=70u l=70u
+XCSN2 tsn bsn cap_cmim w=70u l=70u
+XPSN tsn vss cparasitic c=1.4p
 RTSP tsp vcmi 1e12
 RTSN tsn vcmi 1e12
 RBSP bsp vcm 1e12

@@ -165,7 +165,12 @@ Integrator layout
   lines, and the pitches are wider. The couplings fell to 1 to 3.6 fF and θ returned to 2.11%.
 - The extracted step is 3.3% above the schematic's (2.064 against 1.999 mV at tt). Magic extracts
   about 0.37 fF between the two plates of each 2.5 um parcel unit beside its MIM device, and this
-  adds to the unit's 9.8 fF. The row still holds (2.080 mV at ff_hot against 2.1), with 1% left.
+  adds to the unit's 9.8 fF. The row still held (2.080 mV at ff_hot against 2.1), with 1% left.
+  C_I's trim squares (XCIP8, XCIN8) are now 42.4 um instead of 21.8 um, which puts the extracted
+  step at 1.9989, 1.9865 and 2.0139 mV at tt, ss_cold and ff_hot in the whole coder and the
+  same to 0.1 uV in the core's own bench, with θ at 2.11% as before (`signoff sim
+  signoff/coder.toml step --corner tt,ss_cold,ff_hot --samples 0` and `signoff sim
+  signoff/integrator.toml step` on the working tree of commit 607011d).
 - In the CI run of commit a5f5a17 the layout fault's build failed and so counted as no catch.
   The kit's PCell library writes and deletes fixed file names in the temporary folder, and the
   two faults' copies built the layout at the same time. The script now gives each run its own
