@@ -102,6 +102,55 @@ Clock generator and logic
     decisions of 288 and start-up in 12 clocks.
   - The lead is still a plain RC delay in that design, spreading 1.88 ns against a 2 ns window.
     The next attempt should time it from the same capacitor ratio as the gap.
+- The whole-coder transients spent most of their time points in the clock generator's edges.
+  Each gate that switched after the one before it added its own burst of time points, and the
+  delay elements reset only after the phase outputs had settled, so each half clock held about
+  20 transitions one after another. Every output is now one gate (NAND, NOR, a21oi or o21ai)
+  and one driver away from the clock or from a delay element, so the outputs of an edge switch
+  together. The delay element drives its rppd from a logic output with no series switch, whose
+  small node took about 25 time points at each reset. A small NMOS clears the sense node as a
+  phase starts, so the reset falls within the phase edges. The late element starts from an
+  inverter beside PHxE's driver, which gives both phases the same lead. The rows hold at all
+  eight corners, and no crossing figure got worse (gap 13.12 ns at ss_cold_rcfast, 31.20 ns at
+  ff_hot_rcslow, 25.92 ns at ss_hot_low, lead 5.23 ns at ff_hot_rcslow).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - At tt
+       - Before
+       - After
+     * - Accepted time points a clock
+       - 561
+       - 487
+     * - Rejected time points a clock
+       - 219
+       - 188
+     * - Newton iterations a clock
+       - 2,919
+       - 2,514
+     * - Step testbench, time points (accepted and rejected)
+       - 22,876
+       - 18,778
+     * - Step testbench, CPU
+       - 110 s
+       - 92 s
+
+  The first three come from benches/clockgen.spice with a largest step of 50 ns, as in the
+  coder benches, taken as the difference between runs of 6.1 and 12 us. The two step runs
+  shared the machine at the same time. The step and θ moved by less than 0.001 mV and 0.01
+  points. The step testbench also ran to its end at ss_cold and ff_hot, and an idle run at tt
+  gave 0 wrong decisions of 238 and start-up in 12 clocks, at 1,470 CPU-s.
+- We aimed at half the time points and reached 14% fewer. Ideal pulse sources driving the same
+  kit output drivers and loads, with the same edge times, already cost about 420 accepted and
+  rejected points a clock, against 780 before and 675 now. Each of the six edge times of a clock costs about
+  40 points on the 200 fF loads alone. Three outputs switching together cost what one costs,
+  while one inverter of skew between two outputs cost about 30% more. A larger cut needs fewer
+  edge times, which the phase timing does not allow, or cheaper loads.
+- A latch after the sense stage made the timed edge fast, but its regenerative flip took about
+  20 time points and added rejected ones, so the sense stage drives two plain inverters. An
+  earlier version that started the gap from the pre-driver instead of PHxB saved about as many
+  points, but a phase could then start before the other phase's complement output was high.
 - In the dm_logic testbench the second reset started before the last BIT sample and gave one bit
   error. It is now released 500 ns after that clock edge.
 - A failed meas keeps its old value, which could hide an error or count an edge twice. Each
