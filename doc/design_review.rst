@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
 and the plan. They worked cases through it by hand and with small loop models, and ran no circuit
 simulation. A second review of the plan added cases S1 to S3, and a review of the first circuit, which ran
 it block by block and whole, added R1 to R8. A review of the built specification added R9 to
-R16, of which R11, R12 and R16 are taken up below. Every finding below changed the design, and the last
+R16, of which R10, R11, R12 and R16 are taken up below. Every finding below changed the design, and the last
 column says which test or run covers it and which part is still to come.
 
 .. list-table::
@@ -41,17 +41,18 @@ column says which test or run covers it and which part is still to come.
      - Comparator noise was under-budgeted six times. At 150 uV rms about 4 of every 49 idle
        decisions flip.
      - costs margin
-     - The comparator is held to 80 uV rms with about 2 pF sampling capacitors a side.
+     - The comparator is held to 80 uV rms with about 2 pF sampling capacitors a side. Since R11
+       it has two 70 um squares a side (14.7 pF) and an 18 uA preamplifier with a 96 um2 pair.
      - idle_noise at every corner: the model bench estimates the comparator from .noise of the
-       preamplifier and kT/C of the sampling capacitors read from the netlist, 72.9, 63.4 and
-       83.9 uV at tt, ss_cold and ff_hot, so ff_hot is 5% over the 80 uV budget. Alone it puts
-       1.05e-9, 0.88e-9 and 1.19e-9 V2 in band (doc/noise_budget.txt), and idle_noise is met
-       with 77.6, 78.2 and 76.7 dB (`signoff sim signoff/coder.toml model` on commit a958f26).
-       The model's test of in-band noise against comparator noise derives 1.37e-5 V2 for each
-       volt rms and matches the 2.1e-9 and 1.1e-9 V2 of this case within 10%. The planted
-       fault comparator_sampling_small (a dropped zero in both sampling capacitors) read 59.0 to
-       61.8 dB there in a run outside CI with the patch on a copy. The StrongARM's own noise is
-       not simulated. Covered now.
+       preamplifier and kT/C of the sampling capacitors read from the netlist, 32.3, 28.8 and
+       36.8 uV at tt, ss_cold and ff_hot. It puts 4.3e-10, 3.8e-10 and 5.2e-10 V2 in band
+       (doc/noise_budget.txt, commit 0a4b8fd), level with the parcels' kT/C, and idle_noise is
+       met with 79.5, 80.3 and 78.5 dB (`signoff sim signoff/coder.toml model` on commit
+       0a4b8fd). The model's test of in-band noise against comparator noise derives 1.37e-5 V2
+       for each volt rms and matches the 2.1e-9 and 1.1e-9 V2 of this case within 10%. The
+       planted fault comparator_sampling_small (a dropped zero in the sampling squares) must
+       fail idle_noise in the faults check of `signoff run`. The StrongARM's own noise is not
+       simulated. Covered now.
    * - D4
      - Idle tones and 1/f noise were under-counted in the noise budget.
      - costs margin
@@ -195,6 +196,15 @@ column says which test or run covers it and which part is still to come.
        (doc/gates_step_tt.txt) ran the routed gates at transistor level in the whole coder's
        step bench at tt and gave the RTL's step, 2.064 mV and θ 2.109%. In the simulation view
        the path takes 1.8 ns at tt. Covered now.
+   * - R10
+     - The extracted step sat at the top of its window, 2.051 to 2.080 mV, because the
+       extraction adds about 0.37 fF between the plates of each 2.5 um parcel unit.
+     - costs margin
+     - C_I's trim squares (XCIP8, XCIN8) are 42.4 um instead of 21.8 um. The drawn C_I still
+       comes from the schematic's list.
+     - step rows of both configurations: 1.9989, 1.9865 and 2.0139 mV at tt, ss_cold and ff_hot
+       in the whole coder with θ at 2.11 to 2.12%, and the same to 0.1 uV on the core alone
+       (working tree of commit 607011d). Covered now.
    * - R11
      - Idle noise was judged on one mismatch draw, 0.7 dB over the stretch row at ff_hot. Over
        mismatch θ spreads from 1.68 to 2.59%, and for part of that range an idle line can fall
@@ -203,11 +213,14 @@ column says which test or run covers it and which part is still to come.
      - The model bench runs 30 seeded draws of unit mismatch and OTA offset inside the model at
        each corner, and prints the worst idle noise and the worst in-band idle line. The OTA's
        offset σ comes from the kit's mismatch parameters and the OTA deck's operating point.
-     - Project rows idle_noise_margin and idle_noise_draws (at least 78 dB). The Model run of
-       the datasheet gives 77.3, 78.1 and 76.6 dB for the worst draw and 82.8 dB for the worst
-       line. Both rows are open in signoff/pending until the comparator is quieter. The model's
-       tests check the offset's θ shift, the worst-draw choice in both orders and the line
-       reading, and the bench's tests the offset σ from given areas and the kit's card.
+     - Project rows idle_noise_margin and idle_noise_draws (at least 78 dB), met with 79.5,
+       80.3 and 78.5 dB on seed 1 and 79.2, 79.8 and 78.1 dB for the worst draw at tt, ss_cold
+       and ff_hot, and 82.8 dB for the worst line (`signoff sim signoff/coder.toml model --corner
+       tt,ss_cold,ff_hot --samples 0` on commit 91c0a85). The comparator's noise came down from
+       63 to 84 uV to 29 to 37 uV with larger sampling capacitors and a quieter preamplifier
+       (doc/failures.rst, Comparator). The model's tests check the offset's θ shift, the
+       worst-draw choice in both orders and the line reading, and the bench's tests the offset
+       σ from given areas and the kit's card. Covered now.
    * - R12
      - The datasheet's input range of ±0.45 V at every frequency ignored slope overload.
      - false figure

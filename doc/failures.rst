@@ -126,8 +126,8 @@ Clock generator and logic
   together. The delay element drives its rppd from a logic output with no series switch, whose
   small node took about 25 time points at each reset. A small NMOS clears the sense node as a
   phase starts, so the reset falls within the phase edges. The late element starts from an
-  inverter beside PHxE's driver, which gives both phases the same lead. The rows hold at all
-  eight corners, and no crossing figure got worse (gap 13.12 ns at ss_cold_rcfast, 31.20 ns at
+  inverter beside PHxE's driver, which gives both phases the same lead. The rows hold at tt,
+  ss_cold and ff_hot, and no crossing figure got worse (commit 9e96ab9) (gap 13.12 ns at ss_cold_rcfast, 31.20 ns at
   ff_hot_rcslow, 25.92 ns at ss_hot_low, lead 5.23 ns at ff_hot_rcslow).
 
   .. list-table::
