@@ -266,6 +266,11 @@ Simulation
   100 Ohm (20 Ohm) and 10 pF, as their buffers would.
 - The first step bench of the stripped reproducer had the bias pins unloaded, so 5 uA into
   100 MOhm put 430 V on them. Such reduced decks must keep a load on every current pin.
+- The logic built by Verilator through ngspice's vlnggen, in place of Icarus in d_cosim, was
+  meant to cut the co-simulation's cost at every time point, which was about 14% of a
+  whole-coder run (measured by running the analog blocks without the logic). It was no faster
+  on this machine, and INT_RST fell at RST_N's release instead of 12 clocks later. The cause
+  was not traced, and the build was not kept.
 
 Benches
 -------
