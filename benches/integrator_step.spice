@@ -76,8 +76,8 @@ XCMP vdd vss in_cm in_cm outp outn vcmi ibias_cmp ph1 ph1b ph2 ph2b ph2e compara
 .option method=gear reltol=3e-4 trtol=1
 
 .save v(clk_src) v(outp) v(outn) v(sel_m2) v(int_rst)
-* eight steps, as in the coder's step bench
-.tran 10n {tint+8.75*tclk} 0 50n
+* four steps, as in the coder's step bench
+.tran 10n {tint+4.75*tclk} 0 50n
 
 .control
 run

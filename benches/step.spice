@@ -21,9 +21,10 @@ VTB test_bit_src 0 pulse(0 {vdd} {tint+1.25*tclk} 2n 2n {tclk-2n} {2*tclk})
 RTB test_bit_src test_bit 1k
 
 .save v(clk_src) v(xdut.outp) v(xdut.outn) v(xdut.sel_m2) v(xdut.int_rst)
-* Eight steps give theta within 0.01 points of a 16-step run, because the transient has no noise.
-* The 12 reset clocks before them are the logic's own and cannot be cut.
-.tran 10n {tint+8.75*tclk} 0 50n
+* Four steps, two each way, give theta within 0.01 points of an eight-step run (2.125 against
+* 2.116% at tt), because the transient has no noise. The 12 reset clocks before them are the
+* logic's own and cannot be cut.
+.tran 10n {tint+4.75*tclk} 0 50n
 
 .control
 run
