@@ -77,7 +77,9 @@ Pins
        start only at its release.
    * - INP, INN
      - in
-     - Differential input, common mode VDD/2, within the input range below.
+     - Differential input, common mode VDD/2, within the input range below. Each pin is
+       sampled onto 14.7 pF through a 16/32 um transmission gate in PH2, so the source must
+       settle that load within about 450 ns (the benches drive it through 1 kOhm).
    * - VREFP, VREFN
      - in
      - Step reference, VDD/2 ± 0.125 V.

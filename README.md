@@ -101,7 +101,7 @@ bf5ba09 and the other two on those of commit adec5a6, before the core was drawn.
 | VDD, VSS | supply | 1.14 to 1.26 V |
 | CLK | in | 1.024 MHz; PH1 while high, PH2 while low |
 | RST_N | in | low resets; INT_RST holds the integrator for 12 clocks after it rises |
-| INP, INN | in | differential input, common mode VDD/2, ±0.45 V differential up to 725 Hz and σfs/(2πf) above (0.096 V at 3.4 kHz) |
+| INP, INN | in | differential input, common mode VDD/2, ±0.45 V differential up to 725 Hz and σfs/(2πf) above (0.096 V at 3.4 kHz), sampled onto 14.7 pF a pin in PH2 |
 | VREFP, VREFN | in | step reference, VDD/2 ± 0.125 V |
 | VCM | in | output common mode, VDD/2 |
 | VCMI | in | OTA and comparator input common mode, 0.30 V |
