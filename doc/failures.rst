@@ -266,6 +266,13 @@ Simulation
   100 Ohm (20 Ohm) and 10 pF, as their buffers would.
 - The first step bench of the stripped reproducer had the bias pins unloaded, so 5 uA into
   100 MOhm put 430 V on them. Such reduced decks must keep a load on every current pin.
+- With the quieter comparator and the earlier clock generator, the sine bench at tt stopped with
+  "Timestep too small" at 104.638 us (working tree of commit 91c0a85). The stop fell in the
+  non-overlap gap, while the gap element's sense stage flipped and its output began to rise; the
+  comparator's nodes were quiet there. The same deck with the clock generator of commit 9e96ab9
+  ran to its end with 0 wrong decisions of 320, and the idle and ramp benches ran to their end at
+  tt, ss_cold and ff_hot (commit cbb62c4). Like the stops above, it depended on the path that the
+  time steps took, so it is not known that the new clock generator cannot stop the same way.
 - The logic built by Verilator through ngspice's vlnggen, in place of Icarus in d_cosim, was
   meant to cut the co-simulation's cost at every time point, which was about 14% of a
   whole-coder run (measured by running the analog blocks without the logic). It was no faster
