@@ -270,8 +270,8 @@ Simulation
   "Timestep too small" at 104.638 us (working tree of commit 91c0a85). The stop fell in the
   non-overlap gap, while the gap element's sense stage flipped and its output began to rise; the
   comparator's nodes were quiet there. The same deck with the clock generator of commit 9e96ab9
-  ran to its end with 0 wrong decisions of 320, and the idle and ramp benches ran to their end at
-  tt, ss_cold and ff_hot (commit cbb62c4). Like the stops above, it depended on the path that the
+  ran to its end with 0 wrong decisions of 320, as did the idle bench at ss_cold and ff_hot and
+  the ramp bench at tt, ss_cold and ff_hot (commit cbb62c4). Like the stops above, it depended on the path that the
   time steps took, so it is not known that the new clock generator cannot stop the same way.
 - The logic built by Verilator through ngspice's vlnggen, in place of Icarus in d_cosim, was
   meant to cut the co-simulation's cost at every time point, which was about 14% of a
