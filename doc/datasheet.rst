@@ -446,8 +446,8 @@ integrated kT/C, OTA and comparator noise accumulate, and the idle tones well ab
 .. image:: idle_spectrum_tt.png
 
 The table gives the in-band idle power of the loop alone and with one source at a time
-(doc/noise_budget.txt, `make noise-budget` on commit 1b1f46f). The comparator's noise is the
-largest term at every corner, followed by the parcels' kT/C.
+(doc/noise_budget.txt, `make noise-budget` on commit 0a4b8fd). The comparator's noise and the
+parcels' kT/C are now about equal and the largest terms at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -458,37 +458,43 @@ largest term at every corner, followed by the parcels' kT/C.
      - ss_cold (V2, dB)
      - ff_hot (V2, dB)
    * - loop alone
-     - 3.7e-11, 93.9
-     - 4.3e-10, 83.2
-     - 1.2e-10, 88.8
+     - 3.9e-11, 93.3
+     - 1.2e-11, 98.2
+     - 6.3e-11, 91.3
    * - comparator
-     - 1.05e-9, 79.3
-     - 8.8e-10, 80.0
-     - 1.19e-9, 78.8
+     - 4.3e-10, 82.9
+     - 3.8e-10, 83.4
+     - 5.2e-10, 82.1
    * - parcel kT/C
-     - 5.1e-10, 82.5
-     - 6.0e-10, 81.7
-     - 6.1e-10, 81.7
+     - 4.6e-10, 82.6
+     - 4.1e-10, 83.0
+     - 5.8e-10, 81.7
    * - OTA 1/f
-     - 2.0e-10, 86.5
-     - 4.0e-10, 83.5
-     - 2.2e-10, 86.3
+     - 1.8e-10, 86.7
+     - 2.1e-10, 85.9
+     - 2.0e-10, 86.4
    * - OTA white
-     - 1.1e-10, 89.0
-     - 4.4e-10, 83.0
-     - 1.7e-10, 87.3
+     - 1.0e-10, 89.1
+     - 9.0e-11, 89.6
+     - 1.4e-10, 88.0
+   * - OTA offset
+     - 3.2e-11, 94.2
+     - 1.2e-10, 88.5
+     - 7.0e-11, 90.8
    * - parcel mismatch
-     - 7.0e-12, 101.1
-     - 6.2e-11, 91.5
-     - 4.2e-11, 93.4
+     - 4.7e-11, 92.5
+     - 1.5e-11, 97.5
+     - 7.6e-11, 90.5
    * - all sources
-     - 1.56e-9, 77.6
-     - 1.32e-9, 78.2
-     - 1.93e-9, 76.7
+     - 9.4e-10, 79.5
+     - 7.8e-10, 80.2
+     - 1.19e-9, 78.5
 
 Each source runs with the loop's own idle pattern, so the rows do not add up. The comparator's
-estimate is 72.9, 63.4 and 83.9 uV rms at tt, ss_cold and ff_hot, and the OTA's 1/f coefficient
-6.7e-12, 5.8e-12 and 7.8e-12 V2, input-referred (the model bench in the Model run).
+estimate is 32.3, 28.8 and 36.8 uV rms at tt, ss_cold and ff_hot, about a third of its earlier
+63 to 84 uV. Its two 70 um sampling squares a side (14.7 pF) bring the kT/C down, and its
+preamplifier runs at 18 uA with a 96 um2 pair. The OTA's 1/f coefficient is 6.7e-12, 5.8e-12
+and 7.8e-12 V2, input-referred (the model bench of the same run).
 
 The SNR of an 800 Hz tone rises about 1 dB for each dB of level up to 5 dB below overload and
 falls at overload itself. At 6 dB below overload the model gives 67.9 dB at tt. The dip at 35
