@@ -4,7 +4,10 @@ clockgen bench: non-overlap gap, early phases and power
 .option method=gear reltol=1e-4
 
 * SUPPLY AND CLOCK
-Vsup VDD 0 {vdd}
+* The supply ramps up from zero with CLK low, so the operating point is the unpowered circuit and
+* the non-overlap loop settles into PH2 before the first edge. From a powered start the loop's
+* operating point needed ngspice's transient fallback at ss_cold.
+Vsup VDD 0 pwl(0 0 100n {vdd})
 Vclk clk_src 0 PULSE(0 {vdd} 200n 2n 2n {period/2-2n} {period})
 Rclk clk_src CLK 1k
 
