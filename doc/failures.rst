@@ -167,6 +167,12 @@ Clock generator and logic
   20 time points and added rejected ones, so the sense stage drives two plain inverters. An
   earlier version that started the gap from the pre-driver instead of PHxB saved about as many
   points, but a phase could then start before the other phase's complement output was high.
+- The clock generator bench reached its operating point at ss_cold only through ngspice's
+  transient fallback, after gmin and source stepping failed, because the powered non-overlap
+  loop has more than one state with CLK low. The bench now ramps its supply from zero in 100 ns,
+  so the operating point is the unpowered circuit and the loop settles into PH2 before the first
+  edge. The operating point then converges directly at tt, ss_cold and ff_hot with the same
+  figures to 0.01 ns (commit f753281).
 - In the dm_logic testbench the second reset started before the last BIT sample and gave one bit
   error. It is now released 500 ns after that clock edge.
 - A failed meas keeps its old value, which could hide an error or count an edge twice. Each
