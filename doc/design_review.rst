@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
 and the plan. They worked cases through it by hand and with small loop models, and ran no circuit
 simulation. A second review of the plan added cases S1 to S3, and a review of the first circuit, which ran
 it block by block and whole, added R1 to R8. A review of the built specification added R9 to
-R16, of which R10, R11, R12 and R16 are taken up below. Every finding below changed the design, and the last
+R16, of which R9, R10, R11, R12 and R16 are taken up below. Every finding below changed the design, and the last
 column says which test or run covers it and which part is still to come.
 
 .. list-table::
@@ -47,11 +47,11 @@ column says which test or run covers it and which part is still to come.
        preamplifier and kT/C of the sampling capacitors read from the netlist, 32.3, 28.8 and
        36.8 uV at tt, ss_cold and ff_hot. It puts 4.3e-10, 3.8e-10 and 5.2e-10 V2 in band
        (doc/noise_budget.txt, commit 0a4b8fd), level with the parcels' kT/C, and idle_noise is
-       met with 79.5, 80.3 and 78.5 dB (`signoff sim signoff/coder.toml model` on commit
-       0a4b8fd). The model's test of in-band noise against comparator noise derives 1.37e-5 V2
-       for each volt rms and matches the 2.1e-9 and 1.1e-9 V2 of this case within 10%. The
-       planted fault comparator_sampling_small (a dropped zero in the sampling squares) must
-       fail idle_noise in the faults check of `signoff run`. The StrongARM's own noise is not
+       met with 79.5, 80.2 and 78.5 dB (`make noise-budget` on commit 0a4b8fd). The model's
+       test of in-band noise against comparator noise derives 1.37e-5 V2 for each volt rms and
+       matches the 2.1e-9 and 1.1e-9 V2 of this case within 10%. The planted fault
+       comparator_sampling_small (a dropped zero in the sampling squares) read 67.6 to 69.4 dB
+       in the faults check of the CI run of commit f753281. The StrongARM's own noise is not
        simulated. Covered now.
    * - D4
      - Idle tones and 1/f noise were under-counted in the noise budget.
@@ -173,9 +173,9 @@ column says which test or run covers it and which part is still to come.
      - CI over 30 minutes
      - Each bench is as short as its figure allows. The cost a clock and CI's wall time are
        given in the README.
-     - README, Simulation cost: about 5.7 CPU-s a clock with the extracted core, after its
-       transistor fingers were merged (7.5 before), and 56 minutes and 318 CPU-minutes for the
-       CI run of commit 11eda7a on 8 cores. Still over the budget, so still open.
+     - README, Simulation cost: 5.3 to 5.8 CPU-s a clock closed loop with the extracted core,
+       and 45 minutes and 252 CPU-minutes for the CI run of commit f753281 on 8 cores. Still
+       over the budget, so still open (R9).
    * - R7
      - The drawn core's LVS would meet the OTA's estimated wire loads.
      - blocks the core's LVS
@@ -196,6 +196,20 @@ column says which test or run covers it and which part is still to come.
        (doc/gates_step_tt.txt) ran the routed gates at transistor level in the whole coder's
        step bench at tt and gave the RTL's step, 2.064 mV and θ 2.109%. In the simulation view
        the path takes 1.8 ns at tt. Covered now.
+   * - R9
+     - CI did not fit the rated two cores: 333 CPU-minutes, about 167 minutes on 2 cores against
+       CI's 120, and time-outs of only twice a run's CPU time.
+     - blocks every landing on a 2-core machine
+     - The open-loop step and linearity decks run without the comparator's strobe, loaded by its
+       subtractor (benches/comparator_load.inc, kept in step with the comparator by
+       tests/test_benches.py). The benches are shorter (step four steps, idle 250 clocks), the
+       clock generator makes 14% fewer time points, each time-out is at least four times its
+       run's CPU time, and signoff gets `-j $(nproc)`. The tolerances are unchanged.
+     - `.ci/run` on a clean clone of commit f753281 under `/usr/bin/time -v`: 252 CPU-minutes,
+       45 minutes on 8 cores, every decision count zero. Still over 180, so cpu_budget stays
+       open in signoff/pending with three recorded attempts (doc/failures.rst, Simulation cost).
+       signoff starts its runs in the locked file's row order, so the longest cannot be put
+       first (run_order, a tool item).
    * - R10
      - The extracted step sat at the top of its window, 2.051 to 2.080 mV, because the
        extraction adds about 0.37 fF between the plates of each 2.5 um parcel unit.
@@ -213,10 +227,9 @@ column says which test or run covers it and which part is still to come.
      - The model bench runs 30 seeded draws of unit mismatch and OTA offset inside the model at
        each corner, and prints the worst idle noise and the worst in-band idle line. The OTA's
        offset σ comes from the kit's mismatch parameters and the OTA deck's operating point.
-     - Project rows idle_noise_margin and idle_noise_draws (at least 78 dB), met with 79.5,
-       80.3 and 78.5 dB on seed 1 and 79.2, 79.8 and 78.1 dB for the worst draw at tt, ss_cold
-       and ff_hot, and 82.8 dB for the worst line (`signoff sim signoff/coder.toml model --corner
-       tt,ss_cold,ff_hot --samples 0` on commit 91c0a85). The comparator's noise came down from
+     - Project rows idle_noise_margin and idle_noise_draws (at least 78 dB), met with 79.6,
+       80.2 and 78.6 dB on seed 1 and 79.2, 80.0 and 78.4 dB for the worst draw at tt, ss_cold
+       and ff_hot, and 82.8 dB for the worst line (the CI run of commit f753281). The comparator's noise came down from
        63 to 84 uV to 29 to 37 uV with larger sampling capacitors and a quieter preamplifier
        (doc/failures.rst, Comparator). The model's tests check the offset's θ shift, the
        worst-draw choice in both orders and the line reading, and the bench's tests the offset
@@ -234,6 +247,6 @@ column says which test or run covers it and which part is still to come.
      - costs the model's fidelity
      - The model bench takes that charge from the corner's step run, as one charge of one sign
        on both bits, so the mean step stays the parcels'.
-     - Project row model_theta (at most 5%), met with 0.45, 0.41 and 0.51% in the Model run of
-       the datasheet. The model's tests plant a charge and check θ, the round trip from given
+     - Project row model_theta (at most 5%), met with 0.44, 0.38 and 0.53% at tt, ss_cold and
+       ff_hot in the CI run of commit f753281. The model's tests plant a charge and check θ, the round trip from given
        steps and the sign.

@@ -285,6 +285,30 @@ Simulation
   on this machine, and INT_RST fell at RST_N's release instead of 12 clocks later. The cause
   was not traced, and the build was not kept.
 
+Simulation cost
+---------------
+
+`.ci/run` must stay within 180 CPU-minutes to fit two cores within CI's 120 minutes. It took 333
+at the second review. Three attempts at the cost are recorded here and in the sections they
+touched, and the miss stays open in signoff/pending (cpu_budget).
+
+- Attempt 1, the benches. The open-loop step and linearity decks now run the integrator, clock
+  generator and logic with the comparator's subtractor as the load, so the StrongARM's strobe
+  edges add no time points. The step bench takes four steps after the 12 reset clocks (16.9
+  clocks against 28.9), the linearity windows five steps each, and the idle bench 250 clocks
+  after the clock starts instead of 300. The whole-coder open-loop step then took 105 CPU-s at
+  tt with eight steps, against 165 before, and 78 with four steps and the clock generator of
+  attempt 2.
+- Attempt 2, the clock generator's edges (Clock generator and logic, above). It makes 14% fewer
+  time points a clock, where half was the aim. Ideal phases into the same drivers and loads still
+  cost about 420 of its 675 points a clock.
+- Attempt 3, the logic's co-simulation (Simulation, above). Verilator was no faster than Icarus,
+  and KLU had been slower before.
+- With all three, `.ci/run` on a clean clone of commit f753281 took 252 CPU-minutes (45 minutes
+  on 8 cores). The closed-loop idle, ramp and sine runs alone are 1,725 clocks at 5.3 to 5.8
+  CPU-s a clock, about 160 CPU-minutes, and none may lose a corner or be shortened below its
+  figure, so 180 needs a lower cost a clock than the circuit's own edges give.
+
 Benches
 -------
 

@@ -30,60 +30,62 @@ III.
 
 ## Results
 
-The transistor figures below are from `.ci/run` on a clean clone of commit 11eda7a (`signoff run`
-on signoff/coder.toml and signoff/integrator.toml, SIGNOFF OPEN and SIGNOFF PASS after 56 minutes on
-8 cores), from transistor-level simulation. The circuits and decks have not changed since. The
-model rows are from `signoff sim signoff/coder.toml model --corner tt,ss_cold,ff_hot --samples 0
--j 2` on commit e6bf85b, and the flow rows from `signoff sim signoff/coder.toml model flow
---corner tt,ss_cold,ff_hot --samples 0` on commit a958f26. doc/datasheet.rst has the same table with the
-source of every figure, the noise budget and the plots. The integrator is its extracted netlist in every
-whole-coder bench, and the OTA, comparator, clock generator and logic buffers are schematics with
-estimated wire loads. Every whole-coder transient of that run reached its end, and no
-closed-loop decision went against the preamplifier's sign.
+The figures below are from `.ci/run` on a clean clone of commit f753281 (`signoff run` on
+signoff/coder.toml and signoff/integrator.toml, SIGNOFF PASS on both after 45 minutes on 8
+cores), from transistor-level simulation and, for the model rows, from the model bench of the
+same run. doc/datasheet.rst has the same table with the source of every figure, the noise budget
+and the plots. The integrator is its extracted netlist in every whole-coder bench, and the OTA,
+comparator, clock generator and logic buffers are schematics with estimated wire loads. Every
+whole-coder transient of that run reached its end, and no closed-loop decision went against the
+preamplifier's sign.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| step (mV), whole coder | 1.9 to 2.1 | 2.064 | 2.051 | 2.080 | met |
-| step (mV), extracted core alone | 1.9 to 2.1 | 2.065 | 2.052 | 2.081 | met |
-| theta (%) | 1.0 to 3.0 | 2.109 | 2.110 | 2.111 | met |
-| theta_mismatch (%) | 1.0 to 3.0, 30 samples at tt | 1.68 to 2.59 | | | met |
-| step_linearity (%) | at most 2.0 | 0.069 | 0.043 | 0.103 | met |
-| ramp_track (σ) | at most 2.5 | 1.70 | 1.74 | 1.68 | met |
-| sine_track (σ) | at most 2.5 | 1.71 | | | met |
-| idle_theta (%) | 1.0 to 3.0 | 2.113 | 2.092 | 2.110 | met |
+| step (mV), whole coder | 1.9 to 2.1 | 1.999 | 1.987 | 2.014 | met |
+| step (mV), extracted core alone | 1.9 to 2.1 | 1.999 | 1.987 | 2.014 | met |
+| theta (%) | 1.0 to 3.0 | 2.125 | 2.132 | 2.107 | met |
+| theta_mismatch (%) | 1.0 to 3.0, 30 samples at tt | 1.74 to 2.47 | | | met |
+| step_linearity (%) | at most 2.0 | 0.071 | 0.064 | 0.081 | met |
+| ramp_track (σ) | at most 2.5 | 1.69 | 1.69 | 1.70 | met |
+| sine_track (σ) | at most 2.5 | 1.77 | | | met |
+| idle_theta (%) | 1.0 to 3.0 | 2.128 | 2.105 | 2.128 | met |
 | startup (clocks) | at most 20 | 12 | 13 | 0 | met |
-| power (uW) | at most 200 | 90.7 | | | met |
-| power_margin (uW), project row | at most 120 | 90.7 | | | met |
-| ota_pm (deg) | at least 60 | 80.0 | 81.5 | 77.6 | met |
-| ota_cm_pm (deg) | at least 60 | 91.5 | 93.1 | 92.6 | met |
-| ota_dc_gain (dB) | at least 66 | 87.7 | 88.2 | 85.8 | met |
-| comparator_decision (ns) | at most 8 | 2.14 | 4.48 | 1.27 | met |
+| power (uW) | at most 200 | 102.2 | | | met |
+| power_margin (uW), project row | at most 120 | 102.2 | | | met |
+| ota_pm (deg) | at least 60 | 80.1 | 81.6 | 78.0 | met |
+| ota_cm_pm (deg) | at least 60 | 91.5 | 87.0 | 92.1 | met |
+| ota_dc_gain (dB) | at least 66 | 87.6 | 88.2 | 85.6 | met |
+| comparator_decision (ns) | at most 8 | 2.07 | 4.03 | 1.26 | met |
 | comparator_errors | 0 | 0 | 0 | 0 | met |
-| clock_gap_min, clock_gap_max (ns) | 15 to 25 | 17.97 to 22.01 | 18.32 to 22.69 | 18.16 to 22.23 | met |
-| clock_early_min, clock_early_max (ns) | 3 to 5 | 3.99 to 4.01 | 4.28 to 4.33 | 4.04 to 4.05 | met |
+| clock_gap_min, clock_gap_max (ns) | 15 to 25 | 17.95 to 21.88 | 18.32 to 22.65 | 18.14 to 22.05 | met |
+| clock_early_min, clock_early_max (ns) | 3 to 5 | 3.88 to 3.89 | 4.27 | 3.87 to 3.88 | met |
 | reset_clocks (whole coder, idle bench) | 12 | 12 | 12 | 12 | met |
-| idle, ramp and sine wrong decisions | 0 | 0 of 288, 0 of 200, 0 of 320 | 0 of 288, 0 of 200 | 0 of 288, 0 of 200 | met |
+| idle, ramp and sine wrong decisions | 0 | 0 of 238, 0 of 200, 0 of 320 | 0 of 238, 0 of 200 | 0 of 238, 0 of 200 | met |
 | logic_failures, logic_reset_unknowns | 0 | 0, 0 | | | met |
 | DRC errors, LVS (integrator) | 0, match | 0, 341 devices and 17 ports | | | met |
-| idle_noise (dB below full scale), model | at least 70 | 77.6 | 78.3 | 76.9 | met |
-| idle_noise_stretch (dB), model, stretch | at least 76 | 77.6 | 78.3 | 76.9 | met |
-| idle_noise_margin (dB), model, project row | at least 78 | 77.6 | 78.3 | 76.9 | pending |
-| idle_noise_draws (dB), worst of 30 draws, project row | at least 78 | 77.3 | 78.1 | 76.6 | pending |
-| snr_800 (dB), model, stretch | at least 62 | 67.6 | 67.8 | 67.5 | met |
-| model_step (%), model against the extracted core | at most 3 | 0.46 | 0.41 | 0.52 | met |
-| model_theta (%), model against the extracted core, project row | at most 5 | 0.45 | 0.41 | 0.51 | met |
+| idle_noise (dB below full scale), model | at least 70 | 79.6 | 80.2 | 78.6 | met |
+| idle_noise_stretch (dB), model, stretch | at least 76 | 79.6 | 80.2 | 78.6 | met |
+| idle_noise_margin (dB), model, project row | at least 78 | 79.6 | 80.2 | 78.6 | met |
+| idle_noise_draws (dB), worst of 30 draws, project row | at least 78 | 79.2 | 80.0 | 78.4 | met |
+| snr_800 (dB), model, stretch | at least 62 | 67.8 | 67.9 | 67.5 | met |
+| model_step (%), model against the extracted core | at most 3 | 0.44 | 0.38 | 0.53 | met |
+| model_theta (%), model against the extracted core, project row | at most 5 | 0.44 | 0.38 | 0.53 | met |
 | flow_slack_slow, flow_slack_fast (ns) | at least 0 | 0.422, 0.143 | | | met |
 | flow_violations | 0 | 0 | | | met |
 
 The startup count runs from RST_N's release, and INT_RST holds the integrator for the first 12
 of those clocks. At ff_hot the loop and both common modes are within their bands from release
-on. In the 30 mismatch samples θ spreads from 1.68 to 2.59% on the extracted core.
-With the extracted core the step is about 3% larger than on the schematic (see Layout). The
-three planted faults of that run are caught: a reset count of 13 in the RTL by logic_failures,
-one C_I square left out of the core by its step row (2.22 to 2.25 mV), and four parcel columns
-whose straps stop one unit short by LVS. The fourth, the comparator's sampling capacitors with a
-zero dropped, came later with the model, and read 59.0 to 61.8 dB of idle noise in a run outside
-CI with the patch on a copy.
+on. C_I's trim squares are sized for the capacitance that the extraction adds to each parcel
+unit, so the extracted step lies within 2.0 mV ±0.7% at every corner. The four planted faults
+of that run are caught: a reset count of 13 in the RTL by logic_failures, the comparator's
+sampling capacitors with a zero dropped by idle_noise (67.6 to 69.4 dB), one C_I square left out
+of the core by its step row (2.15 to 2.17 mV), and four parcel columns whose straps stop one
+unit short by LVS.
+
+The comparator's sampling capacitors are two 70 um squares a side (14.7 pF) and its
+preamplifier runs at 18 uA with a 96 um2 pair, so its input-referred noise estimate is 32, 29 and
+37 uV at tt, ss_cold and ff_hot, against 63 to 84 uV before, and it is level with the parcels'
+kT/C in the noise budget. That raised the supply power from 90.7 to 102.2 uW at tt.
 
 Outside CI, `make crossings` (doc/crossings.txt) ran the blocks' shortest benches at five
 crossings. The step, OTA and comparator rows hold there, but the clock generator misses its gap
@@ -92,7 +94,8 @@ and lead rows at four of them, which stays open in signoff/pending. `make crossi
 1.14 V. `make overload CORNER=tt` (doc/overload_tt.txt) drove 400 Hz at 0.6 V differential for
 half a period: y followed to 0.602 V, the loop tracked again from the first clock back within the
 swing, and none of its 1,379 decisions went wrong. The crossings ran on the schematics of commit
-bf5ba09 and the other two on those of commit adec5a6, before the core was drawn.
+bf5ba09 and the other two on those of commit adec5a6, before the core was drawn and before the
+comparator and clock generator changed. They have not been run on the present circuits.
 
 ## Pins
 
@@ -185,48 +188,76 @@ device, so layout/merge_fingers.py joins the fingers that share all four termina
 simulation. That took the core from 227 to 109 MOS devices and the whole-coder step bench from
 218 to 165 CPU-seconds at tt, with the same step and θ.
 
-`signoff run signoff/integrator.toml` on commit 998daac ended SIGNOFF PASS:
+`signoff run signoff/integrator.toml` in the CI run of commit f753281 ended SIGNOFF PASS:
 
 | Figure | Value |
 |---|---|
 | DRC errors (kit deck) | 0 |
 | LVS | 341 devices and 17 ports match |
-| Area | 0.289 mm2 |
-| Extracted wiring capacitance | 3,454 fF |
-| Step, extracted core alone (tt, ss_cold, ff_hot) | 2.065, 2.052, 2.081 mV |
-| Faults caught | parcel_unit_open (LVS), integrator_ci_square (step) |
+| Area | 0.289 mm2 (commit 998daac) |
+| Extracted wiring capacitance | 3,479 fF |
+| Step, extracted core alone (tt, ss_cold, ff_hot) | 1.999, 1.987, 2.014 mV |
+| Faults caught | parcel_unit_open (LVS), integrator_ci_square (step, 2.15 to 2.17 mV) |
 
-The step on the extracted core is about 3% above the schematic's 1.99 to 2.01 mV. Magic
-extracts about 0.37 fF between the plates of each 2.5 um parcel unit beside its MIM device,
-which adds to the unit's 9.8 fF, while C_I's squares gain far less in proportion. The row holds
-with 1% to spare at ff_hot. The core's own step bench (`make core-step CORNER=tt`, 21 clocks)
-took 44 CPU-seconds, about 2 CPU-seconds a clock.
+Magic extracts about 0.37 fF between the plates of each 2.5 um parcel unit beside its MIM
+device, which adds to the unit's 9.8 fF, while C_I's squares gain far less in proportion. Before
+the trim the extracted step was 2.05 to 2.08 mV. C_I's trim squares (XCIP8, XCIN8) are now
+42.4 um, sized for that capacitance, and the drawn C_I still comes from the schematic's list.
+The core's own step bench (`make core-step CORNER=tt`, 9.9 clocks with four reset clocks and
+four steps) took 29 CPU-seconds at tt on commit f753281, about 3 CPU-seconds a clock.
 
 ## Simulation cost
 
-The whole coder is 255 PSP transistors on the schematics, 86 of them in the clock generator, with
-243 MIM capacitors and the RTL in d_cosim. Since the integrator is drawn, its part is the
-extracted netlist: 109 MOS devices once the fingers are merged, the same MIM capacitors and 912
-wiring capacitors, 848 of them between signal nets. The step bench, 28.9 clocks from power-up,
-took 165 CPU-seconds at tt on the extracted core (5.7 a clock, `signoff sim signoff/coder.toml
-step --corner tt --samples 0` on the working tree of commit 9fb81f2, before the finger areas were
-split by side). On the schematics it took 128, 128 and 124 CPU-seconds at tt, ss_cold and ff_hot
-(commit 61fa4d8), and with Magic's fingers unmerged 218 at tt. The idle bench, 300 clocks after the clock starts, took
-5,106 CPU-seconds for its three corners side by side, about 5.7 a clock (same working tree).
-The CI run of commit 11eda7a spent 318 CPU-minutes and took 56 minutes on 8 cores. That is over
-the plan of 3 CPU-seconds a clock and 30 minutes, and stays open in signoff/pending. The idle
-runs at ss_cold and ff_hot started only after half an hour, so their 30 minutes set the end.
+| CI run | Value |
+|---|---|
+| `.ci/run` on a clean clone of commit f753281, `/usr/bin/time -v` | 14,957 s user and 152 s system, 252 CPU-minutes |
+| Wall time on 8 cores | 45 minutes (554% CPU) |
+| On 2 cores | about 126 minutes, past CI's 120 |
+| Whole-coder clocks simulated | 2,828 |
 
-Most of the time goes into the clock edges. In a closed-loop idle run at tt with reltol = 1e-3
-and an event-driven stand-in for the logic, about 460 of the 568 accepted time points of a clock
-fell in four 10 ns windows after CLK rises, the gap ends, CLK falls and PH2 starts, where
-each gate edge of the clock chain and the switch drivers takes steps of 7 to 20 ps. Evaluating the
-transistor models was 92% of the cost in that run. The transient options are gear, reltol = 3e-4 and trtol = 1.
-With reltol = 1e-3 a stand-in run was about a quarter cheaper, but two or three of its 139 idle
-decisions within 0.2 mV of a tie at the preamplifier went against its sign, so the tolerance was
-chosen on that closed-loop count. The idle bench keeps 300 clocks because θ from the double ones needs about
-six idle periods of 49 clocks, and the sine bench 320 clocks for one full period of 3.2 kHz after
-start-up.
+The budget is whole-coder clocks times CPU-seconds a clock. The clocks are the simulated time of
+each run, reset included:
+
+| Bench | Runs | Clocks a run | Clocks | CPU-s a clock |
+|---|---|---|---|---|
+| step (open loop) | 33 (3 corners, 30 samples) | 16.9 | 557 | 4.6 at tt |
+| linearity (open loop) | 3 | 181.9 | 546 | |
+| idle | 3 | 251.1 | 753 | 5.65 at ss_cold, 5.81 at ff_hot |
+| ramp | 3 | 213.1 | 639 | 5.32 at ss_cold, 5.51 at ff_hot, 5.38 at tt |
+| sine | 1 (tt) | 333.1 | 333 | 5.67 |
+
+The CPU figures are `/usr/bin/time -v` of single `signoff sim` runs on commit cbb62c4, with six
+to eight simulations sharing the 8 cores. The circuits were those of commit f753281, except
+that the step bench there still took eight steps. At about 5.5 CPU-s a clock the transients take
+some 240 CPU-minutes, and the model bench, flow, extraction, DRC, LVS, the faults and pytest
+the rest. Each bench's time-out in signoff/coder.toml is at least four times its CPU time
+(sine 160 minutes for 31.5, idle 120 for 24.3, ramp 120 for 19.6, linearity 90, the others
+signoff's default of 30). The Makefile gives signoff `-j $(nproc)`, but signoff starts the runs
+in the order of the locked limits file's rows, so the 33 step runs went first and the idle runs
+at ss_cold and ff_hot, started 18 minutes in, set the end (signoff/pending, run_order).
+
+The whole coder is 270 PSP transistors on the schematics, 98 of them in the clock generator and
+51 in the comparator, with 245 MIM capacitors and the RTL in d_cosim. The integrator's part is
+the extracted netlist: 109 MOS devices once the fingers are merged and 912 wiring capacitors.
+Most of the time points fall in the clock edges. The transient options are gear, reltol = 3e-4
+and trtol = 1, chosen on closed-loop decision counts (doc/failures.rst, Simulation), and they are
+not a lever here.
+
+What has been cut, with its record in doc/failures.rst:
+
+- The open-loop step and linearity decks run the integrator, clock generator and logic with the
+  comparator's subtractor as the load (benches/comparator_load.inc), so its strobe edges add no
+  time points. The step bench is 16.9 clocks with four steps instead of 28.9 clocks, the linearity
+  windows five steps each, and the idle bench 250 clocks after the clock starts instead of 300.
+- The clock generator makes 14% fewer time points a clock. Ideal phases into the same drivers and
+  loads still cost about 420 accepted and rejected points a clock against 675, so the clock
+  edges alone leave little more to cut.
+- The logic built by Verilator instead of Icarus was no faster, and KLU was slower.
+
+From 333 CPU-minutes at the second review, `.ci/run` came down to 252, still over the 180 that
+two cores need within 120 minutes. The closed-loop idle, ramp and sine runs alone are 1,725
+clocks, about 160 CPU-minutes at today's cost a clock, and none of them may lose a corner. The
+miss stays open in signoff/pending (cpu_budget) with these figures.
 
 ## Model
 
@@ -253,8 +284,8 @@ lv mismatch parameters for the input pair, sinks and loads, with their gm from t
 operating point. With `--draws 30` the model then runs 30 seeded draws of unit mismatch and OTA
 offset, 2^20 clocks each, and prints the worst idle noise (idle_noise_worst_db) and the worst
 in-band idle line, read with the noise sources off (idle_tone_worst_db). The draws take about a
-minute of CPU a corner, and the whole model bench about two (`/usr/bin/time -v` on the run
-above: 381 CPU-seconds for the three corners).
+minute of CPU a corner, and the whole model bench about two (`/usr/bin/time -v` of `signoff sim
+signoff/coder.toml model` at the three corners on commit e6bf85b: 381 CPU-seconds).
 
 ## Logic flow
 
@@ -267,6 +298,6 @@ has no constraint. The routed logic is 34 cells (`make flow` on commit 89d10bd).
 ## Open items
 
 signoff/pending lists every row that is not met yet, with its reason: the clock generator's
-misses at the crossings (three attempts to mend them are recorded in doc/failures.rst), the
-CPU budget, and the model's 78 dB idle-noise margin at tt and ff_hot, which waits on a quieter
-comparator. CI prints the list before it runs signoff.
+misses at the crossings (three attempts to mend them are recorded in doc/failures.rst), the CPU
+budget of `.ci/run` (252 CPU-minutes against 180), and signoff's fixed start order of the runs.
+CI prints the list before it runs signoff.
