@@ -28,19 +28,19 @@ The figures below come from the runs named under Results.
      - Value
      - Conditions
    * - Mean step σ
-     - 2.05 to 2.08 mV
+     - 1.987 to 2.014 mV
      - differential, three corners, extracted integrator
    * - Asymmetry θ
-     - 2.11%
-     - 1.68 to 2.59% over 30 mismatch samples at tt
+     - 2.11 to 2.13%
+     - 1.74 to 2.47% over 30 mismatch samples at tt
    * - Full scale at 800 Hz
      - 0.41 V peak
      - differential, where 2πfA = σ fs
    * - In-band idle noise
-     - 76.9 dB below full scale
+     - 78.6 dB below full scale
      - 300 to 3400 Hz, model with each corner's noise estimates, worst corner
    * - In-band idle noise over mismatch
-     - 76.6 dB below full scale
+     - 78.4 dB below full scale
      - worst of 30 seeded mismatch draws, worst corner
    * - Input range
      - ±0.45 V up to 725 Hz, 0.096 V at 3.4 kHz
@@ -49,7 +49,7 @@ The figures below come from the runs named under Results.
      - ±0.45 V
      - differential
    * - Supply power
-     - 90.7 uW
+     - 102.2 uW
      - tt, coding a 3.2 kHz sine
    * - Core area
      - 0.289 mm2
@@ -172,23 +172,20 @@ Results
 -------
 
 Every row of the specification is listed below, with its limit, its value at each corner, and
-where the value comes from. The runs are:
-
-- CI: `.ci/run` on a clean clone of commit 11eda7a, transistor level, with the integrator's
-  extracted netlist in every whole-coder bench and the other blocks on their schematics with
-  estimated wire loads. The circuits and decks have not changed since, up to this document.
-- Model: `signoff sim signoff/coder.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 2` on
-  commit e6bf85b. At each corner the model bench runs the extracted core's step, the OTA's gain,
-  operating point and .noise and the comparator's .noise, and reads the capacitors and the OTA's
-  device sizes from the netlist. Its noise figures are estimates from .noise, because ngspice
-  has no periodic noise analysis.
-- Flow: `signoff sim signoff/coder.toml model flow --corner tt,ss_cold,ff_hot --samples 0` on
-  commit a958f26. The flow script routes rtl/dm_ctrl.sv with the kit's stock
-  OpenROAD flow and times it at the slow and fast Liberty corners with a 5% derate.
+where the value comes from. Every value is from `.ci/run` on a clean clone of commit f753281,
+which ended SIGNOFF PASS on signoff/coder.toml and signoff/integrator.toml. The transistor rows
+are at transistor level, with the integrator's extracted netlist in every whole-coder bench and
+the other blocks on their schematics with estimated wire loads. The model rows come from the
+model bench of the same run. At each corner it runs the extracted core's step, the OTA's gain,
+operating point and .noise and the comparator's .noise, and reads the capacitors and the OTA's
+device sizes from the netlist. Its noise figures are estimates from .noise, because ngspice has
+no periodic noise analysis. The flow rows come from the flow script of the same run, which routes
+rtl/dm_ctrl.sv with the kit's stock OpenROAD flow and times it at the slow and fast Liberty
+corners with a 5% derate.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 13 11 11 11 16 16
+   :widths: 22 13 11 11 11 32
 
    * - Row
      - Limit
@@ -196,224 +193,192 @@ where the value comes from. The runs are:
      - ss_cold
      - ff_hot
      - Source
-     - Run
    * - step (mV)
      - 1.9 to 2.1
-     - 2.064
-     - 2.051
-     - 2.080
+     - 1.999
+     - 1.987
+     - 2.014
      - extracted core in the whole coder
-     - CI
    * - step of the core alone (mV)
      - 1.9 to 2.1
-     - 2.065
-     - 2.052
-     - 2.081
+     - 1.999
+     - 1.987
+     - 2.014
      - extracted core
-     - CI
    * - theta (%)
      - 1.0 to 3.0
-     - 2.109
-     - 2.110
-     - 2.111
+     - 2.125
+     - 2.132
+     - 2.107
      - extracted core in the whole coder
-     - CI
    * - theta_mismatch (%)
      - 1.0 to 3.0
-     - 1.68 to 2.59
+     - 1.74 to 2.47
      -
      -
      - extracted core, 30 samples
-     - CI
    * - step_linearity (%)
      - at most 2.0
-     - 0.069
-     - 0.043
-     - 0.103
+     - 0.071
+     - 0.064
+     - 0.081
      - extracted core in the whole coder
-     - CI
    * - ramp_track (σ)
      - at most 2.5
+     - 1.69
+     - 1.69
      - 1.70
-     - 1.74
-     - 1.68
      - whole coder
-     - CI
    * - sine_track (σ)
      - at most 2.5
-     - 1.71
+     - 1.77
      -
      -
      - whole coder
-     - CI
    * - idle_theta (%)
      - 1.0 to 3.0
-     - 2.113
-     - 2.092
-     - 2.110
+     - 2.128
+     - 2.105
+     - 2.128
      - whole coder
-     - CI
    * - startup (clocks)
      - at most 20
      - 12
      - 13
      - 0
      - whole coder
-     - CI
    * - reset_clocks
      - 12
      - 12
      - 12
      - 12
      - whole coder
-     - CI
    * - idle, ramp and sine wrong decisions
      - 0
-     - 0 of 288, 200 and 320
-     - 0 of 288 and 200
-     - 0 of 288 and 200
+     - 0 of 238, 200 and 320
+     - 0 of 238 and 200
+     - 0 of 238 and 200
      - whole coder
-     - CI
    * - power (uW)
      - at most 200
-     - 90.7
+     - 102.2
      -
      -
      - whole coder
-     - CI
    * - power_margin (uW), project row
      - at most 120
-     - 90.7
+     - 102.2
      -
      -
      - whole coder
-     - CI
    * - ota_pm (deg)
      - at least 60
-     - 80.0
-     - 81.5
-     - 77.6
+     - 80.1
+     - 81.6
+     - 78.0
      - OTA schematic
-     - CI
    * - ota_cm_pm (deg)
      - at least 60
      - 91.5
-     - 93.1
-     - 92.6
+     - 87.0
+     - 92.1
      - OTA schematic
-     - CI
    * - ota_dc_gain (dB)
      - at least 66
-     - 87.7
+     - 87.6
      - 88.2
-     - 85.8
+     - 85.6
      - OTA schematic
-     - CI
    * - comparator_decision (ns)
      - at most 8
-     - 2.14
-     - 4.48
-     - 1.27
+     - 2.07
+     - 4.03
+     - 1.26
      - comparator schematic
-     - CI
    * - comparator_errors
      - 0
      - 0
      - 0
      - 0
      - comparator schematic
-     - CI
    * - clock gap (ns)
      - 15 to 25
-     - 17.97 to 22.01
-     - 18.32 to 22.69
-     - 18.16 to 22.23
+     - 17.95 to 21.88
+     - 18.32 to 22.65
+     - 18.14 to 22.05
      - clock generator schematic
-     - CI
    * - clock early lead (ns)
      - 3 to 5
-     - 3.99 to 4.01
-     - 4.28 to 4.33
-     - 4.04 to 4.05
+     - 3.88 to 3.89
+     - 4.27
+     - 3.87 to 3.88
      - clock generator schematic
-     - CI
    * - idle_noise (dB below full scale)
      - at least 70
-     - 77.6
-     - 78.3
-     - 76.9
+     - 79.6
+     - 80.2
+     - 78.6
      - model
-     - Model
    * - idle_noise_stretch (dB), stretch
      - at least 76
-     - 77.6
-     - 78.3
-     - 76.9
+     - 79.6
+     - 80.2
+     - 78.6
      - model
-     - Model
    * - idle_noise_margin (dB), project row
      - at least 78
-     - 77.6
-     - 78.3
-     - 76.9
-     - model, missed at tt and ff_hot
-     - Model
+     - 79.6
+     - 80.2
+     - 78.6
+     - model
    * - idle_noise_draws (dB), project row
      - at least 78
-     - 77.3
-     - 78.1
-     - 76.6
-     - model, worst of 30 draws, missed at tt and ff_hot
-     - Model
+     - 79.2
+     - 80.0
+     - 78.4
+     - model, worst of 30 draws
    * - snr_800 (dB), stretch
      - at least 62
-     - 67.6
      - 67.8
+     - 67.9
      - 67.5
      - model
-     - Model
    * - model_step (%)
      - at most 3
-     - 0.46
-     - 0.41
-     - 0.52
+     - 0.44
+     - 0.38
+     - 0.53
      - model against the extracted core
-     - Model
    * - model_theta (%), project row
      - at most 5
-     - 0.45
-     - 0.41
-     - 0.51
+     - 0.44
+     - 0.38
+     - 0.53
      - model against the extracted core
-     - Model
    * - logic_failures, logic_reset_unknowns
      - 0
      - 0, 0
      -
      -
      - RTL in Icarus
-     - CI
    * - flow_slack_slow, flow_slack_fast (ns)
      - at least 0
      - 0.422, 0.143
      -
      -
      - routed gates, slow and fast Liberty
-     - Flow
    * - flow_violations
      - 0
      - 0
      -
      -
      - routed gates
-     - Flow
    * - DRC errors, LVS
      - 0, match
      - 0, 341 devices and 17 ports
      -
      -
      - integrator layout
-     - CI
 
 Stretch rows gate nothing, and the value printed against them is the model's. Project rows are
 the project's own margins beyond the specification. A missed one stays open in signoff/pending
@@ -538,30 +503,31 @@ tones, and the figure does not depend on the bin width.
      - 321
      - 335
    * - idle noise, seed 1 (dB below full scale)
-     - 77.6
-     - 78.3
-     - 76.9
+     - 79.6
+     - 80.2
+     - 78.6
    * - idle noise, worst of 30 draws (dB)
-     - 77.3 (seed 23)
-     - 78.1 (seed 14)
-     - 76.6 (seed 26)
+     - 79.2 (seed 25)
+     - 80.0 (seed 11)
+     - 78.4 (seed 17)
    * - strongest in-band idle line, worst of 30 draws (dB)
-     - 82.8 (seed 24)
-     - 83.5 (seed 15)
-     - 82.8 (seed 24)
+     - 82.8 (seed 30)
+     - 82.8 (seed 28)
+     - 82.8 (seed 30)
    * - θ over the draws (%)
-     - 1.78 to 2.35
-     - 1.79 to 2.35
+     - 1.80 to 2.37
+     - 1.81 to 2.37
      - 1.78 to 2.35
 
-The figures are from the Model run. The worst draw lies within 0.4 dB of seed 1, because the
-comparator's noise scrambles the idle pattern whatever θ the draw gives. `make draw-record`
-(doc/draw_record.txt, commit e027742) ran the same draws at the full 2^22 clocks. There the worst
-draw read 0.15, 0.12 and 0.09 dB higher at tt, ss_cold and ff_hot, so the shorter record errs
-low, and the strongest line was the same to 0.01 dB.
+The figures are from the model bench of the CI run of commit f753281. The worst draw lies within
+0.4 dB of seed 1, because the comparator's noise scrambles the idle pattern whatever θ the draw
+gives. `make draw-record` (doc/draw_record.txt, commit 0a4b8fd, the same circuits with the
+eight-step core bench) ran the same draws at the full 2^22 clocks. There the worst draw read
+0.03, 0.10 and 0.18 dB higher at tt, ss_cold and ff_hot, so the shorter record errs low, and the
+strongest line was the same to 0.01 dB.
 
 The OTA's σ agrees with the 0.31 mV that 30 mismatch samples of the OTA bench gave at tt
-(design review D1). The draws spread θ over 1.78 to 2.35% at tt, less than the 1.68 to 2.59% of
+(design review D1). The draws spread θ over 1.80 to 2.37% at tt, less than the 1.74 to 2.47% of
 the 30 transistor samples of theta_mismatch. The mismatch of the switches and of devices outside
 the OTA's three pairs is not drawn in the model.
 
@@ -584,22 +550,23 @@ as one value of one sign on both bits, so it moves θ and leaves the mean step t
      - ss_cold
      - ff_hot
    * - transfer charge (fC, both sides)
-     - 0.285
-     - 0.295
-     - 0.279
+     - 0.306
+     - 0.327
+     - 0.280
    * - θ, model (%)
-     - 2.097
-     - 2.100
+     - 2.115
+     - 2.124
      - 2.099
    * - θ, extracted core (%)
-     - 2.107
-     - 2.109
-     - 2.109
+     - 2.124
+     - 2.132
+     - 2.110
    * - model_theta (% of the core's θ)
-     - 0.45
-     - 0.41
-     - 0.51
+     - 0.44
+     - 0.38
+     - 0.53
 
+The figures are from the model bench of the CI run of commit f753281.
 The difference that remains is the model's step error, because the model matches the
 difference of the steps over its own mean step.
 
@@ -621,12 +588,14 @@ signoff/pending lists what is not met yet with its reason:
 - The clock generator misses its gap and lead rows at four of the crossings where the passives
   move against the transistors (doc/crossings.txt). Three recorded attempts to mend it are in
   doc/failures.rst.
-- The whole coder simulates at about 5.7 CPU-seconds a clock with the extracted core, against
-  the plan's 3, so CI takes about an hour instead of 30 minutes.
-- Idle noise misses the project's 78 dB margin at tt and ff_hot, for seed 1 and for the worst of
-  the 30 draws. The comparator's noise is the largest term at every corner.
+- `.ci/run` took 252 CPU-minutes in the CI run of commit f753281, against the 180 that two cores
+  need within CI's 120 minutes (README, Simulation cost).
+- signoff starts its runs in the locked limits file's row order, so the longest runs cannot be
+  started first.
 
 Outside CI, `make gates-step` (doc/gates_step_tt.txt) ran the routed gates at transistor level in
-the whole coder's step bench at tt and gave the RTL's step, 2.064 mV and θ 2.109%.
+the whole coder's step bench at tt and gave the RTL's step, 2.064 mV and θ 2.109%, on the circuits
+before C_I's trim, the quieter comparator and the new clock generator. It has not been run on the
+present circuits.
 `make overload CORNER=tt` (doc/overload_tt.txt) and `make crossings-linearity`
 (doc/crossings_linearity.txt) are recorded there too.
