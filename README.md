@@ -221,18 +221,19 @@ each run, reset included:
 | Bench | Runs | Clocks a run | Clocks | CPU-s a clock |
 |---|---|---|---|---|
 | step (open loop) | 33 (3 corners, 30 samples) | 16.9 | 557 | 4.6 at tt |
-| linearity (open loop) | 3 | 181.9 | 546 | |
+| linearity (open loop) | 3 | 181.9 | 546 | 4.9 at ff_hot |
 | idle | 3 | 251.1 | 753 | 5.65 at ss_cold, 5.81 at ff_hot |
 | ramp | 3 | 213.1 | 639 | 5.32 at ss_cold, 5.51 at ff_hot, 5.38 at tt |
 | sine | 1 (tt) | 333.1 | 333 | 5.67 |
 
-The CPU figures are `/usr/bin/time -v` of single `signoff sim` runs on commit cbb62c4, with six
-to eight simulations sharing the 8 cores. The circuits were those of commit f753281, except
-that the step bench there still took eight steps. At about 5.5 CPU-s a clock the transients take
+The CPU figures are `/usr/bin/time -v` of single `signoff sim` runs with six to eight
+simulations sharing the 8 cores: idle, ramp and sine on commit cbb62c4, whose circuits are those
+of commit f753281, linearity, model and flow on commit 6ce4dc4, and step from a copy of its
+four-step deck before that deck was committed. At about 5.5 CPU-s a clock the transients take
 some 240 CPU-minutes, and the model bench, flow, extraction, DRC, LVS, the faults and pytest
 the rest. Each bench's time-out in signoff/coder.toml is at least four times its CPU time
-(sine 160 minutes for 31.5, idle 120 for 24.3, ramp 120 for 19.6, linearity 90, the others
-signoff's default of 30). The Makefile gives signoff `-j $(nproc)`, but signoff starts the runs
+(sine 160 minutes for 31.5, idle 120 for 24.3, ramp 120 for 19.6, linearity 90 for 14.9, and
+signoff's default of 30 for step at 1.3, the model bench at 1.6 and the flow at 1.2 at tt). The Makefile gives signoff `-j $(nproc)`, but signoff starts the runs
 in the order of the locked limits file's rows, so the 33 step runs went first and the idle runs
 at ss_cold and ff_hot, started 18 minutes in, set the end (signoff/pending, run_order).
 
