@@ -79,6 +79,57 @@ def test_a_changed_size_or_missing_device_is_seen():
     assert mismatches(comparator, moved) == ["XRSP has topn where the comparator has topp"]
 
 
+def deck_devices(path):
+    """Top-level device lines of a deck, by instance name, with continuation lines joined."""
+    with open(os.path.join(ROOT, path)) as handle:
+        text = re.sub(r"\n\+", " ", handle.read())
+    devices, depth = {}, 0
+    for line in text.splitlines():
+        line = re.split(r"[;$]", line)[0].split()
+        if not line:
+            continue
+        keyword = line[0].lower()
+        depth += keyword == ".subckt"
+        depth -= keyword == ".ends"
+        if depth == 0 and keyword[0] == "x":
+            devices[line[0].upper()] = line[1:]
+    return devices
+
+
+def feedback_sampling(devices, plates):
+    """Model and size of the sampling capacitors and PH1 switches on each of the given bottom
+    plates, as sorted lists, so that instance names and the other nets do not matter."""
+    sides = []
+    for plate in plates:
+        side = []
+        for fields in devices.values():
+            nets, model, parameters = split(fields)
+            nets = [net.lower() for net in nets]
+            if plate not in nets:
+                continue
+            if model == "cap_cmim" or (len(nets) > 1 and nets[1] in {"ph1", "ph1b"}):
+                side.append((model, tuple(sorted(parameters.items()))))
+        sides.append(sorted(side))
+    return sides
+
+
+def test_ota_bench_load_follows_the_comparator():
+    # the ota bench loads y with the comparator's sampling capacitors through its PH1 switches
+    comparator = feedback_sampling(subcircuit("spice/comparator.spice", "comparator"), ["botp", "botn"])
+    bench = feedback_sampling(deck_devices("benches/ota.spice"), ["bsp", "bsn"])
+    assert all(comparator), "no sampling capacitors or PH1 switches found in the comparator"
+    assert bench == comparator
+
+
+def test_a_changed_ota_bench_load_is_seen():
+    comparator = feedback_sampling(subcircuit("spice/comparator.spice", "comparator"), ["botp", "botn"])
+    devices = deck_devices("benches/ota.spice")
+    resized = dict(devices, XCSN2=[f.replace("70u", "40u") for f in devices["XCSN2"]])
+    assert feedback_sampling(resized, ["bsp", "bsn"]) != comparator
+    dropped = {name: fields for name, fields in devices.items() if name != "XCSP2"}
+    assert feedback_sampling(dropped, ["bsp", "bsn"]) != comparator
+
+
 def test_missing_subcircuit_fails():
     with pytest.raises(AssertionError):
         subcircuit("benches/comparator_load.inc", "nothing_here")
