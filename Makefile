@@ -2,12 +2,12 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 IVERILOG ?= iverilog
 CORNER ?= tt
-BENCHES := step linearity ota idle ramp sine comparator clockgen logic model flow
+BENCHES := step linearity ota idle ramp sine wake comparator clockgen logic model flow
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BUILT := build/dm_ctrl.vvp build/extracted/integrator_merged.spice
 
-.PHONY: all coder test pytest signoff pending clean core-step crossings crossings-linearity overload gates-step doc-plots noise-budget overload-curve draw-record $(BENCHES)
+.PHONY: all coder test pytest signoff pending clean core-step powerdown crossings crossings-linearity overload gates-step doc-plots noise-budget overload-curve draw-record $(BENCHES)
 
 all: test
 
@@ -37,6 +37,20 @@ coder: $(BUILT)
 $(BENCHES): $(BUILT)
 	signoff sim signoff/coder.toml $@ --corner $(CORNER)
 
+# The power-down bench holds the logic as the flow's routed gates at transistor level, under a
+# name of its own beside the co-simulated view.
+GATES := build/flow/results/ihp-sg13g2/dm_ctrl/base
+KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+LOGIC_GATES := build/gates/dm_logic_gates.spice
+
+$(LOGIC_GATES): rtl/dm_ctrl.sv flow/config.mk flow/dm_ctrl.sdc flow/run.sh flow/gates_spice.py spice/dm_logic.spice
+	flow/run.sh > build/flow_gates.log
+	$(PYTHON) flow/gates_spice.py --name dm_logic_gates $(GATES)/6_final.v $(GATES)/6_final.spef \
+		$(KIT_CELLS) spice/dm_logic.spice $@
+
+powerdown: $(BUILT) $(LOGIC_GATES)
+	signoff sim signoff/coder.toml $@ --corner $(CORNER)
+
 # the drawn core alone on its extracted netlist, for example make core-step CORNER=ff_hot
 core-step: $(BUILT)
 	signoff sim signoff/integrator.toml step --corner $(CORNER)
@@ -64,9 +78,6 @@ overload: $(BUILT)
 		> doc/overload_$(CORNER).txt
 
 # the flow's gate netlist at transistor level in place of the co-simulated RTL, step bench at typical
-GATES := build/flow/results/ihp-sg13g2/dm_ctrl/base
-KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-
 gates-step: $(BUILT)
 	flow/run.sh
 	$(PYTHON) flow/gates_spice.py $(GATES)/6_final.v $(GATES)/6_final.spef $(KIT_CELLS) \
@@ -113,7 +124,7 @@ test: pytest pending signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(BUILT)
+signoff: $(BUILT) $(LOGIC_GATES)
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config -j $$(nproc) || exit 1; \

@@ -20,9 +20,13 @@ CCM vcm 0 10p
 VCI vcmi_src 0 pwl(0 0 {trise} 0.30)
 RCI vcmi_src vcmi 100
 CCI vcmi 0 10p
-IBO vdd ibias_ota pwl(0 0 {trise} 5u)
+
+* BIAS
+* The bias generator ramps up with the supply and is off while the deck's PD source (pd_src) is
+* high, as an SoC's generator would be in power-down.
+BBO vdd ibias_ota i = {5u} * min(time / {trise}, 1) * (1 - min(max(v(pd_src) / {vdd}, 0), 1))
 RBO vdd ibias_ota 100Meg
-IBC vdd ibias_cmp pwl(0 0 {trise} 5u)
+BBC vdd ibias_cmp i = {5u} * min(time / {trise}, 1) * (1 - min(max(v(pd_src) / {vdd}, 0), 1))
 RBC vdd ibias_cmp 100Meg
 
 * CLOCK AND RESET
@@ -31,10 +35,13 @@ RCK clk_src clk 1k
 VRS rstn_src 0 pwl(0 0 {trel} 0 {trel+2n} {vdd})
 RRS rstn_src rst_n 1k
 
-* OUTPUT LOAD
-* Each deck places the coder (XDUT) between these sources and this load.
+* OUTPUT LOADS
+* Each deck places the coder (XDUT) between these sources and these loads, and drives PD from
+* its own source pd_src.
 XBL bit_b bit vdd vss sg13g2_inv_1
 XBW bit vss cparasitic c=30f
+XOL ovl_b ovl vdd vss sg13g2_inv_1
+XOW ovl vss cparasitic c=30f
 
 * Trapezoidal integration flipped the comparator's SR latch at every trtol tried, and a trtol above
 * 1 let a step jump the StrongARM's reset edge. ngspice forces trtol = 1 anyway once event-driven

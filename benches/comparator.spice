@@ -70,7 +70,7 @@ RFBP fbp_s fbp 1k
 RFBN fbn_s fbn 1k
 
 * DEVICE UNDER TEST
-XDUT vdd 0 inp inn fbp fbn vcmi ibias ph1 ph1b ph2 ph2b ph2e phc cmp comparator
+XDUT vdd 0 inp inn fbp fbn vcmi ibias ph1 ph1b ph2 ph2b ph2e phc cmp vdd comparator
 XLOAD cmp_load cmp vdd 0 sg13g2_inv_1
 XWCMP cmp 0 cparasitic c=20f
 
@@ -104,7 +104,7 @@ RNFP n_fbp_s n_fbp 1k
 RNFN n_fbn_s n_fbn 1k
 RNIP n_inp_s n_inp 1k
 RNIN n_inn_s n_inn 1k
-XNOISE vdd2 0 n_inp n_inn n_fbp n_fbn vcmi ibias2 n_ph1 n_ph1b n_ph2 n_ph2b n_ph2e n_phc n_cmp comparator
+XNOISE vdd2 0 n_inp n_inn n_fbp n_fbn vcmi ibias2 n_ph1 n_ph1b n_ph2 n_ph2b n_ph2e n_phc n_cmp vdd2 comparator
 
 .option method=gear reltol=1e-4
 

@@ -65,6 +65,9 @@ VRS rst_src 0 pwl(0 {vdd} {tint} {vdd} {tint+2n} 0)
 RRS rst_src rst_in 1k
 XRS int_rst rst_in vdd vss sg13g2_buf_2
 
+* the coder's bias generator stays on
+VPD pd_src 0 0
+
 XDUT vdd vss outp outn vrefp vrefn vcm vcmi ibias_ota ph1 ph1b ph1e ph2 ph2b ph2e sel_m2 int_rst
 + integrator
 

@@ -4,7 +4,7 @@ Linearity bench: step size at five integrator output levels across -0.45 to +0.4
 .include $ROOT/benches/coder_open.inc
 
 * CODER
-XDUT vdd vss clk rst_n inp inn vrefp vrefn vcm vcmi ibias_ota ibias_cmp test_en test_bit bit
+XDUT vdd vss clk rst_n pd inp inn vrefp vrefn vcm vcmi ibias_ota ibias_cmp test_en test_bit bit ovl
 + dm_coder_open
 
 * STEP SCHEDULE
@@ -57,6 +57,8 @@ VTB test_bit_src 0 pwl(0 0
 + {tq+137*tclk} 0 {tq+137*tclk+2n} {vdd} {tq+165*tclk} {vdd} {tq+165*tclk+2n} 0
 + {tq+167*tclk} 0 {tq+167*tclk+2n} {vdd})
 RTB test_bit_src test_bit 1k
+VPD pd_src 0 0
+RPD pd_src pd 1k
 
 .save v(clk_src) v(xdut.outp) v(xdut.outn) v(xdut.sel_m2) v(xdut.int_rst) v(vrefp_src) v(vrefn_src)
 * the five windows and the walks between them, and no clock more

@@ -378,6 +378,118 @@ def bench_sine(table, vdd):
     return figures
 
 
+def high_clocks(table, instants, vdd, name):
+    """Count of sample instants at which a logic output is high."""
+    return int(np.sum(logic_level(sample(table["time"], table[name], instants), vdd) == 1))
+
+
+def sine_ovl(table, vdd):
+    instants = bench_tracking(table, vdd, 20, 320)[1]
+    return {"ovl_clocks": high_clocks(table, instants[20:320], vdd, "ovl")}
+
+
+def overload_ovl(table, vdd):
+    """Where OVL first rises, as the input's slope in units of sigma fs, the slope limit."""
+    instants, period = clock_instants(table, vdd)
+    instants = instants[after_reset(table, instants, vdd):]
+    ovl = logic_level(sample(table["time"], table["ovl"], instants), vdd)
+    high = np.nonzero(ovl == 1)[0]
+    if len(high) == 0:
+        raise MeasureError("OVL never rises")
+    x = sample(table["time"], table["x"], instants)
+    slope = np.gradient(x)
+    first = int(high[0])
+    return {"ovl_first_clock": first, "ovl_slope_sigma_fs": float(abs(slope[first]) / SIGMA),
+            "ovl_clocks": len(high)}
+
+
+# POWER-DOWN
+
+def power_down_edges(table, vdd):
+    """PD's single rise and the single fall after it."""
+    time = table["time"]
+    sleep = crossings(time, table["pd"], vdd / 2, rising=True)
+    wake = crossings(time, table["pd"], vdd / 2, rising=False)
+    if len(sleep) != 1 or len(wake) != 1 or wake[0] <= sleep[0]:
+        raise MeasureError("PD must rise once and fall once after it")
+    return sleep[0], wake[0]
+
+
+def bench_wake(table, vdd):
+    """Clocks from PD's fall until the loop tracks, the reset clocks after it, and the outputs
+    held in power-down (INT_RST high, BIT and OVL low, counted where they are not)."""
+    time = table["time"]
+    sleep, wake = power_down_edges(table, vdd)
+    instants, period = clock_instants(table, vdd)
+    release = int(np.searchsorted(instants, wake))
+    columns = {name: sample(time, table[name], instants)
+               for name in ("y", "x", "out_cm", "vcm", "vg_cm", "vcmi")}
+    clocks = startup_clocks(columns["y"], columns["x"], columns["out_cm"], columns["vcm"],
+                            columns["vg_cm"], columns["vcmi"], release)
+
+    falls = crossings(time, table["int_rst"], vdd / 2, rising=False)
+    falls = falls[falls > wake]
+    if len(falls) != 1:
+        raise MeasureError(f"INT_RST falls {len(falls)} times after PD falls, not once")
+    edges = crossings(time, table["clk"], vdd / 2, rising=True)
+    reset = int(np.sum((edges > wake) & (edges < falls[0])))
+
+    held = (time >= sleep + 100e-9) & (time <= wake)
+    if not np.any(held):
+        raise MeasureError("no record in power-down")
+    wrong = (int(np.any(table["int_rst"][held] < 0.9 * vdd))
+             + sum(int(np.any(table[name][held] > 0.1 * vdd)) for name in ("bit", "ovl")))
+    return {"wake_clocks": clocks, "wake_reset_clocks": reset, "pd_outputs_wrong": wrong,
+            "ovl_clocks": high_clocks(table, instants, vdd, "ovl")}
+
+
+def wake_decisions(table, vdd):
+    """Wrong decisions outside reset and power-down, before PD rises and after the wake-up.
+
+    A strobe counts where INT_RST and PD are low at the strobe and when CMP is read, except the
+    first after each fall of INT_RST, a tie by construction as in decisions().
+    """
+    time = table["time"]
+    sleep, wake = power_down_edges(table, vdd)
+    strobes = crossings(time, table["phc"], vdd / 2, rising=True)
+    strobes = strobes[strobes + DECISION_DELAY <= time[-1]]
+    quiet = np.ones(len(strobes), dtype=bool)
+    for at in (strobes, strobes + DECISION_DELAY):
+        quiet &= logic_level(sample(time, table["int_rst"], at), vdd) == 0
+        quiet &= logic_level(sample(time, table["pd"], at), vdd) == 0
+    for fall in crossings(time, table["int_rst"], vdd / 2, rising=False):
+        later = np.nonzero(strobes > fall)[0]
+        if len(later):
+            quiet[later[0]] = False
+    before = int(np.sum(quiet & (strobes < sleep)))
+    after = int(np.sum(quiet & (strobes > wake)))
+    if before < 5 or after < 5:
+        raise MeasureError(f"{before} decisions before power-down and {after} after, fewer than 5")
+    strobes = strobes[quiet]
+    sign = sample(time, table["preamp"], strobes) > 0
+    decided = logic_level(sample(time, table["cmp"], strobes + DECISION_DELAY), vdd) == 1
+    return {"wrong_decisions": int(np.sum(sign != decided)), "decisions_before": before,
+            "decisions_after": after}
+
+
+def bench_powerdown(table, vdd):
+    """Coder current over the last 20 clocks with PD high from power-up, the supply pin and the
+    reference and common-mode pins added in magnitude, and the held state counted where wrong."""
+    time = table["time"]
+    instants, period = clock_instants(table, vdd)
+    if len(instants) < 21:
+        raise MeasureError("fewer than 21 clocks in power-down")
+    start, stop = instants[-21], instants[-1]
+    currents = {name: abs(average(time, table[name], start, stop))
+                for name in ("isup", "irefp", "irefn", "icm", "icmi")}
+    window = (time >= start) & (time <= stop)
+    wrong = int(np.any(table["int_rst"][window] < 0.9 * vdd))
+    wrong += sum(int(np.any(table[name][window] > 0.1 * vdd))
+                 for name in ("bit", "ovl", "gclk", "ph1", "ph2", "ph1e", "ph2e", "phc"))
+    return {"current_na": sum(currents.values()) * 1e9, "supply_na": currents["isup"] * 1e9,
+            "pins_na": (sum(currents.values()) - currents["isup"]) * 1e9, "held_wrong": wrong}
+
+
 LOOP = ["phc", "preamp", "cmp", "int_rst"]
 
 # Each bench's figures come in independent parts, so that one figure that can't be measured
@@ -388,9 +500,14 @@ BENCHES = {
     "idle": ([idle_loop, idle_reset, decision_figures],
              ["clk", "y", "x", "bit", "rst_n", "out_cm", "vg_cm", "vcm", "vcmi", "vsup"] + LOOP),
     "ramp": ([bench_ramp, decision_figures], ["clk", "y", "x"] + LOOP),
-    "overload": ([bench_overload, decision_figures], ["clk", "y", "x"] + LOOP),
-    "sine": ([bench_sine, decision_figures],
-             ["clk", "y", "x", "vsup", "isup", "irefp", "irefn", "icm", "icmi"] + LOOP),
+    "overload": ([bench_overload, overload_ovl, decision_figures], ["clk", "y", "x", "ovl"] + LOOP),
+    "sine": ([bench_sine, sine_ovl, decision_figures],
+             ["clk", "y", "x", "vsup", "isup", "irefp", "irefn", "icm", "icmi", "ovl"] + LOOP),
+    "wake": ([bench_wake, wake_decisions],
+             ["clk", "pd", "y", "x", "bit", "ovl", "out_cm", "vg_cm", "vcm", "vcmi"] + LOOP),
+    "powerdown": ([bench_powerdown],
+                  ["clk", "isup", "irefp", "irefn", "icm", "icmi", "int_rst", "bit", "ovl", "gclk",
+                   "ph1", "ph2", "ph1e", "ph2e", "phc"]),
 }
 
 

@@ -4,7 +4,8 @@ Overload bench: 400 Hz at 0.6 V peak differential for half a period, then idle
 .include $ROOT/benches/coder_refs.inc
 
 * CODER
-XDUT vdd vss clk rst_n inp inn vrefp vrefn vcm vcmi ibias_ota ibias_cmp test_en test_bit bit dm_coder
+XDUT vdd vss clk rst_n pd inp inn vrefp vrefn vcm vcmi ibias_ota ibias_cmp test_en test_bit bit ovl
++ dm_coder
 
 * STIMULUS
 * Half a period of the tone from tint, beyond the 0.45 V swing from clock 346 to 934. It ends at
@@ -22,23 +23,26 @@ VTE test_en_src 0 0
 RTE test_en_src test_en 1k
 VTB test_bit_src 0 0
 RTB test_bit_src test_bit 1k
+VPD pd_src 0 0
+RPD pd_src pd 1k
 
-.save v(clk_src) v(xdut.outp) v(xdut.outn) v(xdut.int_rst) v(inp_src) v(inn_src)
-+ v(xdut.phc) v(xdut.xcmp.outp) v(xdut.xcmp.outn) v(xdut.cmp)
+.save v(clk_src) v(xdut.xana.outp) v(xdut.xana.outn) v(xdut.int_rst) v(inp_src) v(inn_src)
++ v(xdut.xana.phc) v(xdut.xana.xcmp.outp) v(xdut.xana.xcmp.outn) v(xdut.cmp) v(ovl)
 .tran 10n {tstop+100*tclk} 0 50n
 
 .control
 run
 let clk = v(clk_src)
-let y = v(xdut.outp) - v(xdut.outn)
+let y = v(xdut.xana.outp) - v(xdut.xana.outn)
 let x = v(inp_src) - v(inn_src)
 let int_rst = v(xdut.int_rst)
-let phc = v(xdut.phc)
-let preamp = v(xdut.xcmp.outp) - v(xdut.xcmp.outn)
+let phc = v(xdut.xana.phc)
+let preamp = v(xdut.xana.xcmp.outp) - v(xdut.xana.xcmp.outn)
 let cmp = v(xdut.cmp)
+let ovl = v(ovl)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata overload.dat clk y x int_rst phc preamp cmp
+wrdata overload.dat clk y x int_rst phc preamp cmp ovl
 .endc
 .end

@@ -4,7 +4,8 @@ Ramp bench: whole coder tracking a 1 V/ms differential ramp
 .include $ROOT/benches/coder_refs.inc
 
 * CODER
-XDUT vdd vss clk rst_n inp inn vrefp vrefn vcm vcmi ibias_ota ibias_cmp test_en test_bit bit dm_coder
+XDUT vdd vss clk rst_n pd inp inn vrefp vrefn vcm vcmi ibias_ota ibias_cmp test_en test_bit bit ovl
++ dm_coder
 
 * STIMULUS
 * the ramp starts from zero where INT_RST falls and climbs 1 V/ms differential, 0.5 V/ms a side
@@ -17,20 +18,22 @@ VTE test_en_src 0 0
 RTE test_en_src test_en 1k
 VTB test_bit_src 0 0
 RTB test_bit_src test_bit 1k
+VPD pd_src 0 0
+RPD pd_src pd 1k
 
-.save v(clk_src) v(xdut.outp) v(xdut.outn) v(xdut.int_rst) v(inp_src) v(inn_src)
-+ v(xdut.phc) v(xdut.xcmp.outp) v(xdut.xcmp.outn) v(xdut.cmp)
+.save v(clk_src) v(xdut.xana.outp) v(xdut.xana.outn) v(xdut.int_rst) v(inp_src) v(inn_src)
++ v(xdut.xana.phc) v(xdut.xana.xcmp.outp) v(xdut.xana.xcmp.outn) v(xdut.cmp)
 * the row judges clocks 20 to 200 after INT_RST falls
 .tran 10n {tint+201*tclk} 0 50n
 
 .control
 run
 let clk = v(clk_src)
-let y = v(xdut.outp) - v(xdut.outn)
+let y = v(xdut.xana.outp) - v(xdut.xana.outn)
 let x = v(inp_src) - v(inn_src)
 let int_rst = v(xdut.int_rst)
-let phc = v(xdut.phc)
-let preamp = v(xdut.xcmp.outp) - v(xdut.xcmp.outn)
+let phc = v(xdut.xana.phc)
+let preamp = v(xdut.xana.xcmp.outp) - v(xdut.xana.xcmp.outn)
 let cmp = v(xdut.cmp)
 set wr_singlescale
 set wr_vecnames

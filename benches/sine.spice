@@ -4,7 +4,8 @@ Sine bench: whole coder on a 3.2 kHz sine 6 dB below overload, with its power
 .include $ROOT/benches/coder_refs.inc
 
 * CODER
-XDUT vdd vss clk rst_n inp inn vrefp vrefn vcm vcmi ibias_ota ibias_cmp test_en test_bit bit dm_coder
+XDUT vdd vss clk rst_n pd inp inn vrefp vrefn vcm vcmi ibias_ota ibias_cmp test_en test_bit bit ovl
++ dm_coder
 
 * STIMULUS
 * overload at 3.2 kHz is sigma fs / (2 pi f) = 0.102 V peak differential; half of it is applied
@@ -20,17 +21,19 @@ VTE test_en_src 0 0
 RTE test_en_src test_en 1k
 VTB test_bit_src 0 0
 RTB test_bit_src test_bit 1k
+VPD pd_src 0 0
+RPD pd_src pd 1k
 
-.save v(clk_src) v(xdut.outp) v(xdut.outn) v(xdut.int_rst) v(inp_src) v(inn_src) v(vdd)
+.save v(clk_src) v(xdut.xana.outp) v(xdut.xana.outn) v(xdut.int_rst) v(inp_src) v(inn_src) v(vdd)
 + i(vsup) i(vrp) i(vrn) i(vcm) i(vci)
-+ v(xdut.phc) v(xdut.xcmp.outp) v(xdut.xcmp.outn) v(xdut.cmp)
++ v(xdut.xana.phc) v(xdut.xana.xcmp.outp) v(xdut.xana.xcmp.outn) v(xdut.cmp) v(ovl)
 * the row judges clocks 20 to 320, one period of 3.2 kHz
 .tran 10n {tint+321*tclk} 0 50n
 
 .control
 run
 let clk = v(clk_src)
-let y = v(xdut.outp) - v(xdut.outn)
+let y = v(xdut.xana.outp) - v(xdut.xana.outn)
 let x = v(inp_src) - v(inn_src)
 let int_rst = v(xdut.int_rst)
 let vsup = v(vdd)
@@ -39,12 +42,13 @@ let irefp = i(vrp)
 let irefn = i(vrn)
 let icm = i(vcm)
 let icmi = i(vci)
-let phc = v(xdut.phc)
-let preamp = v(xdut.xcmp.outp) - v(xdut.xcmp.outn)
+let phc = v(xdut.xana.phc)
+let preamp = v(xdut.xana.xcmp.outp) - v(xdut.xana.xcmp.outn)
 let cmp = v(xdut.cmp)
+let ovl = v(ovl)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata sine.dat clk y x int_rst vsup isup irefp irefn icm icmi phc preamp cmp
+wrdata sine.dat clk y x int_rst vsup isup irefp irefn icm icmi phc preamp cmp ovl
 .endc
 .end

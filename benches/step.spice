@@ -5,7 +5,7 @@ Step bench: integrator walked open loop by TEST_BIT through the real logic and s
 .include $ROOT/benches/coder_open.inc
 
 * CODER
-XDUT vdd vss clk rst_n inp inn vrefp vrefn vcm vcmi ibias_ota ibias_cmp test_en test_bit bit
+XDUT vdd vss clk rst_n pd inp inn vrefp vrefn vcm vcmi ibias_ota ibias_cmp test_en test_bit bit ovl
 + dm_coder_open
 
 * STIMULUS
@@ -19,6 +19,8 @@ VTE test_en_src 0 pwl(0 0 {trise} {vdd})
 RTE test_en_src test_en 1k
 VTB test_bit_src 0 pulse(0 {vdd} {tint+1.25*tclk} 2n 2n {tclk-2n} {2*tclk})
 RTB test_bit_src test_bit 1k
+VPD pd_src 0 0
+RPD pd_src pd 1k
 
 .save v(clk_src) v(xdut.outp) v(xdut.outn) v(xdut.sel_m2) v(xdut.int_rst)
 * Four steps, two each way, give theta within 0.01 points of an eight-step run (2.125 against

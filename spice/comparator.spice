@@ -1,4 +1,4 @@
-.subckt comparator VDD VSS INP INN FBP FBN VCMI IBIAS PH1 PH1B PH2 PH2B PH2E PHC CMP
+.subckt comparator VDD VSS INP INN FBP FBN VCMI IBIAS PH1 PH1B PH2 PH2B PH2E PHC CMP PDB
 
 * SUBTRACTOR
 * The top plates are released by PH2E before PH2 opens, so the held charge is
@@ -32,6 +32,7 @@ XWBN botn VSS cparasitic c=5f
 XNB IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=2u   ; 5 uA diode on the pin
 XNM pbias IBIAS VSS VSS sg13_lv_nmos w=0.8u l=2u ; 1 uA
 XPB pbias pbias VDD VDD sg13_lv_pmos w=2u l=1u
+XPDB pbias PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u   ; power-down, holds the tail mirror off
 XPT1 tail pbias VDD VDD sg13_lv_pmos w=6u l=1u ng=3   ; 3 units each, 18 uA tail for the pair's thermal noise
 XPT2 tail pbias VDD VDD sg13_lv_pmos w=6u l=1u ng=3
 XPT3 tail pbias VDD VDD sg13_lv_pmos w=6u l=1u ng=3
