@@ -19,17 +19,19 @@ module dm_ctrl_reset_tb;
     // waits and no edge reaches the design, as in the co-simulation.
     logic clk[2] = '{1'b0, 1'b0};
     logic rst_n[2] = '{1'b0, 1'b0};
+    logic pd[2] = '{1'b0, 1'b0};
     logic ph2[2] = '{1'b1, 1'b1};
     logic cmp[2] = '{1'b0, 1'b0};
     logic test_en[2] = '{1'b0, 1'b0};
     logic test_bit[2] = '{1'b0, 1'b0};
-    wire  bit_out[2], sel_m2[2], int_rst[2];
+    wire  bit_out[2], sel_m2[2], int_rst[2], ovl[2];
     real  clk_edge[2] = '{2.0, 20.0};       // 0 to 100% of the CLK pin's edge
 
     for (genvar rig = 0; rig < 2; rig++) begin : rigs
         dm_ctrl dut (
-            .clk(clk[rig]), .rst_n(rst_n[rig]), .cmp(cmp[rig]), .ph2(ph2[rig]), .test_en(test_en[rig]),
-            .test_bit(test_bit[rig]), .bit_out(bit_out[rig]), .sel_m2(sel_m2[rig]), .int_rst(int_rst[rig])
+            .clk(clk[rig]), .rst_n(rst_n[rig]), .pd(pd[rig]), .cmp(cmp[rig]), .ph2(ph2[rig]),
+            .test_en(test_en[rig]), .test_bit(test_bit[rig]), .bit_out(bit_out[rig]), .sel_m2(sel_m2[rig]),
+            .int_rst(int_rst[rig]), .ovl(ovl[rig])
         );
     end
 
@@ -81,17 +83,23 @@ module dm_ctrl_reset_tb;
         name = $sformatf("%0g ns CLK edge", clk_edge[rig]);
         #0.001;
         forever begin
-            if ($isunknown({bit_out[rig], sel_m2[rig], int_rst[rig]})) begin
+            if ($isunknown({bit_out[rig], sel_m2[rig], int_rst[rig], ovl[rig]})) begin
                 unknowns++;
                 if (unknowns <= 10)
-                    $display("%t %s: unknown output, BIT %b SEL_M2 %b INT_RST %b", $realtime, name,
-                             bit_out[rig], sel_m2[rig], int_rst[rig]);
+                    $display("%t %s: unknown output, BIT %b SEL_M2 %b INT_RST %b OVL %b", $realtime, name,
+                             bit_out[rig], sel_m2[rig], int_rst[rig], ovl[rig]);
             end
-            if (!rst_n[rig] && (int_rst[rig] !== 1'b1 || sel_m2[rig] !== 1'b0 || bit_out[rig] !== 1'b0)) begin
+            if (!rst_n[rig] && (int_rst[rig] !== 1'b1 || sel_m2[rig] !== 1'b0 || bit_out[rig] !== 1'b0
+                                || ovl[rig] !== 1'b0)) begin
                 failures++;
                 if (failures <= 10)
-                    $display("%t %s: in reset, BIT %b SEL_M2 %b INT_RST %b", $realtime, name,
-                         bit_out[rig], sel_m2[rig], int_rst[rig]);
+                    $display("%t %s: in reset, BIT %b SEL_M2 %b INT_RST %b OVL %b", $realtime, name,
+                         bit_out[rig], sel_m2[rig], int_rst[rig], ovl[rig]);
+            end
+            if (int_rst[rig] === 1'b1 && ovl[rig] !== 1'b0) begin
+                failures++;
+                if (failures <= 10)
+                    $display("%t %s: OVL high with INT_RST", $realtime, name);
             end
             if (rst_n[rig] && clk[rig] && !last_clk)
                 edges++;

@@ -35,10 +35,14 @@ figure() {
 
 run dm_ctrl_tb
 run dm_ctrl_reset_tb
+run dm_ctrl_modes_tb
 
 bench_failures=$(figure dm_ctrl_tb failures)
 reset_failures=$(figure dm_ctrl_reset_tb reset_failures)
 unknowns=$(figure dm_ctrl_reset_tb reset_unknowns)
+modes_failures=$(figure dm_ctrl_modes_tb modes_failures)
+modes_unknowns=$(figure dm_ctrl_modes_tb modes_unknowns)
 grep -h 'INT_RST\|samples over' "$work/dm_ctrl_tb.log" "$work/dm_ctrl_reset_tb.log" | head -30 >&2
-echo "failures = $((bench_failures + reset_failures))"
-echo "reset_unknowns = $unknowns"
+grep -h ' rig' "$work/dm_ctrl_modes_tb.log" | head -60 >&2
+echo "failures = $((bench_failures + reset_failures + modes_failures))"
+echo "reset_unknowns = $((unknowns + modes_unknowns))"
