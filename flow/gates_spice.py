@@ -3,11 +3,13 @@ import re
 from pathlib import Path
 
 PORTS = {
-    "clk": "CLK", "rst_n": "RST_N", "cmp": "CMP", "ph2": "PH2", "test_en": "TEST_EN",
-    "test_bit": "TEST_BIT", "bit_out": "bit_a", "sel_m2": "sel_m2_a", "int_rst": "int_rst_a",
+    "clk": "CLK", "rst_n": "RST_N", "pd": "PD", "cmp": "CMP", "ph2": "PH2", "test_en": "TEST_EN",
+    "test_bit": "TEST_BIT", "bit_out": "bit_a", "sel_m2": "sel_m2_a", "int_rst": "int_rst_a", "ovl": "ovl_a",
 }
+OUTPUTS = ("bit_out", "sel_m2", "int_rst", "ovl")
 CONSTANTS = {"1'b1": "VDD", "1'b0": "VSS"}
 SUPPLIES = ("VDD", "VSS")
+MODULE = re.compile(r"^\s*module\s+\w+\s*\((.*?)\);", re.S | re.M)
 INSTANCE = re.compile(r"^\s*(sg13g2_\w+)\s+(\\\S+|\w+)\s*\((.*?)\);", re.S | re.M)
 CONNECTION = re.compile(r"\.(\w+)\(\s*(\\\S+|[\w'\[\]]*)\s*\)")
 SMALLEST_FF = 0.05    # wiring below this is left out
@@ -40,6 +42,11 @@ def kit_pins(text):
 
 
 def gates(verilog, pins, node):
+    module = MODULE.search(verilog)
+    ports = module.group(1).replace(",", " ").split() if module else []
+    unmapped = [port for port in ports if port not in PORTS]
+    if unmapped:
+        raise ValueError(f"ports {' '.join(unmapped)} have no node in the RTL view")
     lines = []
     for cell, name, body in INSTANCE.findall(verilog):
         if cell not in pins:
@@ -74,15 +81,16 @@ def logic_view(text):
     """The RTL view's subcircuit line, and its kit buffers and wiring beyond the output bridges."""
     lines = text.splitlines()
     head = [line for line in lines if line.lower().startswith(".subckt dm_logic ")]
-    bridged = {PORTS[name] for name in ("bit_out", "sel_m2", "int_rst")}
+    bridged = {PORTS[name] for name in OUTPUTS}
     outputs = [line for line in lines if line[:1].upper() == "X" and bridged & set(line.split()[1:])]
     if len(head) != 1 or not outputs:
         raise ValueError("the RTL view has no dm_logic subcircuit with buffered outputs")
     return head[0], outputs
 
 
-def convert(verilog, spef, kit, view, source):
+def convert(verilog, spef, kit, view, source, name="dm_logic"):
     head, outputs = logic_view(view)
+    head = " ".join([head.split()[0], name, *head.split()[2:]])
     node = Nodes()
     cells = gates(verilog, kit_pins(kit), node)
     if not cells:
@@ -101,7 +109,7 @@ def convert(verilog, spef, kit, view, source):
         "* OUTPUT BUFFERS",
         *outputs,
         "",
-        ".ends dm_logic",
+        f".ends {name}",
     ]
     return "\n".join(lines) + "\n", len(cells)
 
@@ -113,10 +121,13 @@ def main():
     parser.add_argument("kit_spice")
     parser.add_argument("logic_view", help="spice/dm_logic.spice, whose output buffers are kept")
     parser.add_argument("out")
+    parser.add_argument("--name", default="dm_logic",
+                        help="name of the written subcircuit, for a deck that also holds the RTL view")
     args = parser.parse_args()
 
     text, count = convert(Path(args.verilog).read_text(), Path(args.spef).read_text(),
-                          Path(args.kit_spice).read_text(), Path(args.logic_view).read_text(), args.verilog)
+                          Path(args.kit_spice).read_text(), Path(args.logic_view).read_text(), args.verilog,
+                          args.name)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(text)
     print(f"{count} cells -> {args.out}")
