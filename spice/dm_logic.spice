@@ -27,7 +27,7 @@ XLCK CLK VSS cparasitic c=28f                           $ ten flip-flop clocks
 XLRN RST_N VSS cparasitic c=2f                          $ the gate that joins it with PD
 XLPD PD VSS cparasitic c=3f                             $ the gate that joins it with RST_N
 XLCM CMP VSS cparasitic c=3f                            $ one mux input
-XLP2 PH2 VSS cparasitic c=2f                            $ latch enable
+XLP2 PH2 VSS cparasitic c=3f                            $ the latch's NAND2 input
 XLTE TEST_EN VSS cparasitic c=5f                        $ mux select
 XLTB TEST_BIT VSS cparasitic c=3f                       $ one mux input
 
