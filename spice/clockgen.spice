@@ -1,10 +1,25 @@
-.subckt clockgen VDD VSS CLK PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB PHC
+.subckt clockgen VDD VSS CLK PD GCLK PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB PHC
 
-* CLOCK INPUT
-XCKB clk_b CLK VDD VSS sg13g2_inv_1                     $ CLK arrives through 1 kOhm, small input load
-XCKT clk_t clk_b VDD VSS sg13g2_inv_1                   $ true clock for phase 1
-XW1 clk_b VSS cparasitic c=5f
-XW2 clk_t VSS cparasitic c=5f
+* CLOCK GATE
+* PD stops GCLK in the kit clock gate, which opens its latch only while CLK is
+* low, so PH1 and the logic start and stop on whole clock pulses.
+XPDN run PD VDD VSS sg13g2_inv_1                        $ PD arrives through 1 kOhm
+XCG GCLK CLK run VDD VSS sg13g2_lgcp_1
+XC1B clk1_b GCLK VDD VSS sg13g2_inv_1
+XW1 clk1_b VSS cparasitic c=5f
+
+* PHASE 2 CLOCK
+* clk2 is CLK low, armed by a GCLK pulse in the clock high before it, so PH2
+* only follows a whole PH1 and the coder enters power-down after a whole clock.
+* A rising CLK without GCLK disarms it. GCLK rises two gates after CLK, so
+* arm2 drops for a few gates at every rising edge, while CLK holds clk2 low.
+* Nothing here switches in power-down, where arm2 stays low.
+XARM arm2 CLK clk1_b arm2_n VDD VSS sg13g2_a21oi_1
+XARMN arm2_n arm2 GCLK VDD VSS sg13g2_nor2_1
+XCK2 clk2 arm2_n CLK VDD VSS sg13g2_nor2_1
+XC2B clk2_b clk2 VDD VSS sg13g2_inv_1
+XW2 clk2 VSS cparasitic c=5f
+XW3 clk2_b VSS cparasitic c=5f
 
 * NON-OVERLAP LOOP
 * Each phase may start only after the other phase's complement output has
@@ -32,21 +47,25 @@ XLATE2 late2_hold late2_hold late2 late2_n VDD VSS clockgen_delay rlen=40u cw=8u
 * node then sits at its rail when the timed edge arrives. In the other order
 * it floated near VDD - Vth, and whole-coder transients stopped on these
 * edges with 'Timestep too small'.
-XSEL1 p1_sel_n ready2 clk_t VDD VSS sg13g2_nand2_1
-XSELB1 p1_sel clk_b ready2_n VDD VSS sg13g2_nor2_1
-XPL1 ph1_n ready2 clk_t late1_n VDD VSS sg13g2_a21oi_1
-XPLB1 ph1b_n clk_b ready2_n late1 VDD VSS sg13g2_o21ai_1
+XSEL1 p1_sel_n ready2 GCLK VDD VSS sg13g2_nand2_1
+XSELB1 p1_sel clk1_b ready2_n VDD VSS sg13g2_nor2_1
+XPL1 ph1_n ready2 GCLK late1_n VDD VSS sg13g2_a21oi_1
+XPLB1 ph1b_n clk1_b ready2_n late1 VDD VSS sg13g2_o21ai_1
 
-XSEL2 p2_sel_n ready1 clk_b VDD VSS sg13g2_nand2_1
-XSELB2 p2_sel clk_t ready1_n VDD VSS sg13g2_nor2_1
-XPL2 ph2_n ready1 clk_b late2_n VDD VSS sg13g2_a21oi_1
-XPLB2 ph2b_n clk_t ready1_n late2 VDD VSS sg13g2_o21ai_1
+XSEL2 p2_sel_n ready1 clk2 VDD VSS sg13g2_nand2_1
+XSELB2 p2_sel clk2_b ready1_n VDD VSS sg13g2_nor2_1
+XPL2 ph2_n ready1 clk2 late2_n VDD VSS sg13g2_a21oi_1
+XPLB2 ph2b_n clk2_b ready1_n late2 VDD VSS sg13g2_o21ai_1
+
+* PHC follows PH1EB while the clock runs. It is taken from clk2 rather than
+* clk1_b so that it is low, with the comparator in reset, in power-down.
+XSELC phc_n clk2 ready2_n VDD VSS sg13g2_nor2_1
 
 * OUTPUT DRIVERS
 * 200 fF each
 XPH1E PH1E p1_sel_n VDD VSS sg13g2_inv_4                $ 200 fF edge under 1 ns at ss_cold
 XPH1EB PH1EB p1_sel VDD VSS sg13g2_inv_4                $ as XPH1E
-XPHC PHC p1_sel VDD VSS sg13g2_inv_2                    $ 100 fF, half the drive of inv_4
+XPHC PHC phc_n VDD VSS sg13g2_inv_2                     $ 100 fF, half the drive of inv_4
 XPH1 PH1 ph1_n VDD VSS sg13g2_inv_4                     $ as XPH1E
 XPH1B PH1B ph1b_n VDD VSS sg13g2_inv_4                  $ as XPH1E
 
