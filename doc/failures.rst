@@ -173,6 +173,13 @@ Clock generator and logic
   so the operating point is the unpowered circuit and the loop settles into PH2 before the first
   edge. The operating point then converges directly at tt, ss_cold and ff_hot with the same
   figures to 0.01 ns (commit f753281).
+- The first power-down version gated the PH2 clock with a second kit clock gate on the inverted CLK.
+  With CLK running at the pin it drew 58.7 nA at tt in power-down (clock generator bench), because
+  that inverter and the clock inverters inside both gates toggle every clock. PH2 is now armed by a
+  GCLK pulse in the clock high before it and disarmed by a rising CLK without one, so only the one
+  clock gate toggles in power-down. The clock generator then draws 25.4 nA at tt, 12.1 nA at ss_cold
+  and 384 nA at ff_hot (commit d1a0993). At ff_hot 270 nA of it is leakage, from a copy of the
+  power-down interval with CLK held low.
 - In the dm_logic testbench the second reset started before the last BIT sample and gave one bit
   error. It is now released 500 ns after that clock edge.
 - A failed meas keeps its old value, which could hide an error or count an edge twice. Each
