@@ -65,11 +65,15 @@ VRS rst_src 0 pwl(0 {vdd} {tint} {vdd} {tint+2n} 0)
 RRS rst_src rst_in 1k
 XRS int_rst rst_in vdd vss sg13g2_buf_2
 
-* the coder's bias generator stays on
+* POWER-DOWN, INACTIVE
+* PDB comes from PD through an inverter, as at the top.
 VPD pd_src 0 0
+RPD pd_src pd_in 1k
+XPD pd pd_in vdd vss sg13g2_buf_2
+XPDI pdb pd vdd vss sg13g2_inv_1
 
 XDUT vdd vss outp outn vrefp vrefn vcm vcmi ibias_ota ph1 ph1b ph1e ph2 ph2b ph2e sel_m2 int_rst
-+ integrator
++ pd pdb integrator
 
 * NEXT STAGE
 XCMP vdd vss in_cm in_cm outp outn vcmi ibias_cmp ph1 ph1b ph2 ph2b ph2e comparator_load

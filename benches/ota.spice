@@ -21,11 +21,15 @@ RPH1B ph1bs ph1b 1k
 RPH2 ph2s ph2 1k
 RPH2B ph2bs ph2b 1k
 
-* RESET, HELD INACTIVE
+* RESET AND POWER-DOWN, HELD INACTIVE
 VRST rsts 0 0
 RRST rsts rst 1k
+VPD pds 0 0
+RPD pds pd 1k
+VPDB pdbs 0 {vdd}
+RPDB pdbs pdb 1k
 
-XOTA vdd vss inp inn outp outn vcm ibias ph1 ph1b ph2 ph2b rst foldp foldn cmc tail ota
+XOTA vdd vss inp inn outp outn vcm ibias ph1 ph1b ph2 ph2b rst foldp foldn cmc tail pd pdb ota
 XWIRE vss outp outn foldp foldn cmc tail ota_wiring
 
 * LOOP BREAK AT THE OUTPUTS

@@ -313,10 +313,10 @@ ROWS = [
      "XROP", "XRPP", "XRNP", "XS1PB", "XS1NB", "XS3PB", "XS3NB"],
     ["XGM1", "XGM2", "XGM3", "XGM4", "XRD1", "XRD2", "XRD3"],
     ["XCCA", "XCCB", "XCSP", "XCSN", "XCRP", "XCRN"],
-    ["ptap1", "XMB0C", "XMB0", "XMB1C", "XMB1", "XMB3C", "XMB3", "XMB6", "XMB7", "XMB8",
-     "XMM2P", "XMM1P", "XMM2N", "XMM1N", "XMCP", "XMCN", "XMSP", "XMSN", "XMSN", "XMSP"],
-    ["ntap1", "XMB2", "XMB4", "XMB5", "XMT", "XMT", "XMT", "XMLP", "XMLN", "XMPCP", "XMPCN",
-     "XMATP", "XMA1P", "XMA2P", "XMATN", "XMA1N", "XMA2N"],
+    ["ptap1", "XMB0C", "XMB0", "XMB1C", "XPDB1", "XMB1", "XMB3C", "XPDB3", "XMB3", "XMB6", "XMB7", "XMB8",
+     "XMM2P", "XMM1P", "XMM2N", "XMM1N", "XPDGP", "XPDGN", "XMCP", "XMCN", "XMSP", "XMSN", "XMSN", "XMSP"],
+    ["ntap1", "XPDVBP", "XMB2", "XMB4", "XMB5", "XMT", "XMT", "XMT", "XMLP", "XMLN", "XMPCP",
+     "XMPCN", "XMATP", "XMA1P", "XMA2P", "XMATN", "XMA1N", "XMA2N"],
     ["ntap1:TAIL", "XMINP", "XMINN", "XMINN", "XMINP"],
 ]
 
@@ -438,7 +438,7 @@ for net, x in trunk_x.items():
 
 # PORTS
 for net in ["VDD", "VSS", "OUTP", "OUTN", "VREFP", "VREFN", "VCM", "VCMI", "IBIAS", "PH1", "PH1B", "PH1E",
-            "PH2", "PH2B", "PH2E", "SEL_M2", "INT_RST"]:
+            "PH2", "PH2B", "PH2E", "SEL_M2", "INT_RST", "PD", "PDB"]:
     heights = [track_y for (_, _, track_net), track_y in tracks.items() if track_net == net]
     label("Metal4", trunk_x[net], max(heights), net)
 

@@ -1,10 +1,11 @@
 .include parcel_array.spice
 
 .subckt integrator VDD VSS OUTP OUTN VREFP VREFN VCM VCMI IBIAS PH1 PH1B PH1E PH2 PH2B PH2E SEL_M2
-+ INT_RST
++ INT_RST PD PDB
 
 * OTA AND INTEGRATING CAPACITORS
-XOTA VDD VSS VGP VGN OUTP OUTN VCM IBIAS PH1 PH1B PH2 PH2B RSTD FOLDP FOLDN CMC TAIL ota
+XOTA VDD VSS VGP VGN OUTP OUTN VCM IBIAS PH1 PH1B PH2 PH2B RSTD FOLDP FOLDN CMC TAIL PD PDB
++ ota
 
 * C_I = 12.25 Cu / 2 mV a side, with each parcel unit's 0.37 fF of extracted plate-to-plate
 * wiring in Cu: seven 75 um squares and one 42.4 um trim, 61.9 pF

@@ -1,13 +1,13 @@
-.subckt ota VDD VSS INP INN OUTP OUTN VCM IBIAS PH1 PH1B PH2 PH2B RST FOLDP FOLDN CMC TAIL
+.subckt ota VDD VSS INP INN OUTP OUTN VCM IBIAS PH1 PH1B PH2 PH2B RST FOLDP FOLDN CMC TAIL PD PDB
 
 * BIAS
 * The IBIAS diode is stacked on a cascode replica, so the mirrors below copy it at equal drain voltage.
 XMB0C IBIAS IBIAS NB VSS sg13_lv_nmos w=20u l=1u ng=2            ; cascode replica
 XMB0 NB NB VSS VSS sg13_lv_nmos w=26u l=6.5u ng=2                ; one sink unit at 5 uA, the CMFB reference
-XMB1C VBP IBIAS N1 VSS sg13_lv_nmos w=20u l=1u ng=2
+XMB1C VBP IBIAS N1C VSS sg13_lv_nmos w=20u l=1u ng=2
 XMB1 N1 NB VSS VSS sg13_lv_nmos w=26u l=6.5u ng=2                ; 5 uA into the PMOS diode
 XMB2 VBP VBP VDD VDD sg13_lv_pmos w=50u l=2u ng=5                ; PMOS unit, 5 uA
-XMB3C VCP IBIAS N3 VSS sg13_lv_nmos w=10u l=1u
+XMB3C VCP IBIAS N3C VSS sg13_lv_nmos w=10u l=1u
 XMB3 N3 NB VSS VSS sg13_lv_nmos w=13u l=6.5u                     ; 2.5 uA
 XMB4 VCP VCP VDD VDD sg13_lv_pmos w=4u l=6u                      ; strong inversion, sets load Vsd near 0.2 V
 XMB5 VLS VBP VDD VDD sg13_lv_pmos w=12.5u l=2u                   ; 1.25 uA
@@ -77,5 +77,20 @@ XMLK CMC VSS NB VSS sg13_lv_nmos w=0.15u l=10u
 * Cr needs no switch of its own, because PH2 connects its plates to VCM and NB and PH1 to the held
 * outputs and CMC, whether the clock runs or not.
 XRCM CMC RST NB VSS sg13_lv_nmos w=0.5u l=0.13u           ; small for low injection into CMC
+
+* POWER-DOWN
+* With IBIAS at VSS the long NMOS mirrors still leak about 25 nA a square at ff_hot. VBP is pulled
+* to VDD so the PMOS mirrors copy none of it, and short switches under the cascodes open the two
+* diode legs, because a 0.13 um device leaks far less than the mirrors. The switches sit where
+* their gates see about 0.85 V of drive, and their few mV of drop fall on the 6.5 um devices' drains.
+XPDVBP VBP PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XPDB1 N1C PDB N1 VSS sg13_lv_nmos w=1u l=0.13u
+XPDB3 N3C PDB N3 VSS sg13_lv_nmos w=1u l=0.13u
+
+* The cascodes' gates are grounded, but the fold nodes settle near VSS as well, so the path from VCM
+* (held on the outputs by the reset) through the cascodes and sinks still carries about 190 nA a side
+* at ff_hot.
+XPDGP GP PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XPDGN GN PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 .ends ota
