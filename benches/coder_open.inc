@@ -10,7 +10,7 @@
 XCLK VDD VSS CLK PD GCLK PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB PHC clockgen
 XLOG VDD VSS GCLK RST_N PD CMP PH2 TEST_EN TEST_BIT BIT SEL_M2 INT_RST OVL dm_logic
 XINT VDD VSS OUTP OUTN VREFP VREFN VCM VCMI IBIAS_OTA PH1 PH1B PH1E PH2 PH2B PH2E SEL_M2 INT_RST
-+ integrator
++ PD PDB integrator
 XCMP VDD VSS INP INN OUTP OUTN VCMI IBIAS_CMP PH1 PH1B PH2 PH2B PH2E comparator_load
 XTIE CMP VDD VSS sg13g2_tielo
 XPDI PDB PD VDD VSS sg13g2_inv_1

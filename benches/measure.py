@@ -455,8 +455,8 @@ def wake_decisions(table, vdd):
     strobes = strobes[strobes + DECISION_DELAY <= time[-1]]
     quiet = np.ones(len(strobes), dtype=bool)
     for at in (strobes, strobes + DECISION_DELAY):
-        quiet &= logic_level(sample(time, table["int_rst"], at), vdd) == 0
-        quiet &= logic_level(sample(time, table["pd"], at), vdd) == 0
+        quiet &= sample(time, table["int_rst"], at) < vdd / 2
+        quiet &= sample(time, table["pd"], at) < vdd / 2
     for fall in crossings(time, table["int_rst"], vdd / 2, rising=False):
         later = np.nonzero(strobes > fall)[0]
         if len(later):

@@ -16,13 +16,12 @@ XLOG VDD VSS GCLK RST_N PD CMP PH2 TEST_EN TEST_BIT BIT SEL_M2 INT_RST OVL dm_lo
 
 XCLK VDD VSS CLK PD GCLK PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB PHC clockgen
 XINT VDD VSS OUTP OUTN VREFP VREFN VCM VCMI IBIAS_OTA PH1 PH1B PH1E PH2 PH2B PH2E SEL_M2 INT_RST
-+ integrator
++ PD PDB integrator
 XCMP VDD VSS INP INN OUTP OUTN VCMI IBIAS_CMP PH1 PH1B PH2 PH2B PH2E PHC CMP PDB comparator
 
 * POWER-DOWN
 * The bias generator is off in power-down, and these switches hold both bias pins at VSS so that
-* no mirror copies its leakage. The OTA's PMOS mirrors then hang on their diode, which carries
-* only the off NMOS mirror's leakage, so the drawn core needs no switch of its own.
+* no mirror copies its leakage.
 XPDI PDB PD VDD VSS sg13g2_inv_1
 XPDO IBIAS_OTA PD VSS VSS sg13_lv_nmos w=1u l=0.13u      $ sinks the off generator's leakage
 XPDC IBIAS_CMP PD VSS VSS sg13_lv_nmos w=1u l=0.13u

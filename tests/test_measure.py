@@ -484,3 +484,83 @@ def test_missing_column_fails(tmp_path):
 def test_logic_level_rejects_midrail():
     with pytest.raises(measure.MeasureError):
         measure.logic_level(np.array([0.0, 0.6, 1.2]), VDD)
+
+
+# POWER-DOWN AND WAKE-UP
+
+def power_down_record(clocks=40, sleep=10.25, wake=15.6, awake=27.0, track_from=30, points=40):
+    """A wake bench record: PD high from sleep to wake, INT_RST high through reset, power-down and
+    the reset after it, and y equal to x except from sleep until track_from, where it is zero."""
+    time = np.linspace(0, clocks * PERIOD, clocks * points + 1)
+    cycles = time / PERIOD
+    clk = np.where(cycles % 1.0 < 0.5, VDD, 0.0)
+    pd = np.where((cycles >= sleep) & (cycles < wake), VDD, 0.0)
+    int_rst = np.where((cycles < 2.0) | ((cycles >= sleep) & (cycles < awake + 0.02)), VDD, 0.0)
+    x = np.full_like(time, 20e-3)
+    y = np.where((cycles >= track_from) | (cycles < sleep), x, 0.0)
+    strobes = (cycles % 1.0 > 0.05) & (cycles % 1.0 < 0.5) & (pd == 0)
+    preamp = np.where(strobes, np.where(np.floor(cycles) % 2 == 0, 1e-3, -1e-3), 0.0)
+    cmp = np.where(np.floor(cycles) % 2 == 0, VDD, 0.0)
+    zeros = np.zeros_like(time)
+    return {"time": time, "clk": clk, "pd": pd, "int_rst": int_rst, "x": x, "y": y,
+            "bit": zeros, "ovl": zeros, "out_cm": zeros + 0.6, "vcm": zeros + 0.6,
+            "vg_cm": zeros + 0.3, "vcmi": zeros + 0.3, "phc": np.where(strobes, VDD, 0.0),
+            "preamp": preamp, "cmp": cmp}
+
+
+def test_wake_counts_clocks_from_pd_falling_to_tracking():
+    figures = measure.bench_wake(power_down_record(), VDD)
+    # samples fall at k + 0.5, so 16.5 is the first after PD falls and 29.5 the last off track
+    assert figures["wake_reset_clocks"] == 12
+    assert figures["wake_clocks"] == 14
+    assert figures["pd_outputs_wrong"] == 0
+
+
+def test_wake_sees_an_output_left_high_in_power_down():
+    table = power_down_record()
+    table["bit"] = np.where(table["pd"] > 0, VDD, 0.0)
+    assert measure.bench_wake(table, VDD)["pd_outputs_wrong"] == 1
+
+
+def test_wake_decisions_skip_reset_and_power_down():
+    figures = measure.wake_decisions(power_down_record(), VDD)
+    assert figures["wrong_decisions"] == 0
+    assert figures["decisions_before"] == 8 and figures["decisions_after"] == 12
+    table = power_down_record()
+    table["cmp"] = VDD - table["cmp"]
+    assert measure.wake_decisions(table, VDD)["wrong_decisions"] == 20
+
+
+def test_power_down_must_rise_once():
+    table = power_down_record()
+    table["pd"] = np.zeros_like(table["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.bench_wake(table, VDD)
+
+
+def test_power_down_current_adds_the_pins_in_magnitude():
+    time = np.linspace(0, 30 * PERIOD, 30 * 40 + 1)
+    clk = np.where((time / PERIOD) % 1.0 < 0.5, VDD, 0.0)
+    zeros = np.zeros_like(time)
+    table = {"time": time, "clk": clk, "isup": zeros + 30e-9, "irefp": zeros - 5e-9,
+             "irefn": zeros + 5e-9, "icm": zeros - 10e-9, "icmi": zeros, "int_rst": zeros + VDD}
+    for name in ("bit", "ovl", "gclk", "ph1", "ph2", "ph1e", "ph2e", "phc"):
+        table[name] = zeros
+    figures = measure.bench_powerdown(table, VDD)
+    assert figures["current_na"] == pytest.approx(50.0)
+    assert figures["pins_na"] == pytest.approx(20.0)
+    assert figures["held_wrong"] == 0
+    table["ph2"] = np.where(time > 20 * PERIOD, VDD, 0.0)
+    assert measure.bench_powerdown(table, VDD)["held_wrong"] == 1
+
+
+def test_overload_ovl_reads_the_slope_where_ovl_first_rises():
+    time = np.linspace(0, 40 * PERIOD, 40 * 40 + 1)
+    cycles = time / PERIOD
+    clk = np.where(cycles % 1.0 < 0.5, VDD, 0.0)
+    int_rst = np.where(cycles < 2.0, VDD, 0.0)
+    x = np.where(cycles > 10, 1.5e-3 * (cycles - 10), 0.0)
+    ovl = np.where(cycles > 20.2, VDD, 0.0)
+    figures = measure.overload_ovl({"time": time, "clk": clk, "int_rst": int_rst, "x": x,
+                                    "ovl": ovl}, VDD)
+    assert figures["ovl_slope_sigma_fs"] == pytest.approx(0.75)
