@@ -31,3 +31,8 @@ export DM_CTRL_SDC = $(SDC_FILE)
 # FILL
 # Decap cells are left out of the fill on this kit.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# PORTS
+# No buffers on the ports. The logic's neighbours are on the same die, and in power-down each
+# buffer would only add its leakage.
+export DONT_BUFFER_PORTS = 1
