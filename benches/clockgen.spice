@@ -41,6 +41,12 @@ XL8 PH2EB 0 cap_cmim w=11.5u l=11.5u
 XL9 PHC 0 cap_cmim w=8.1u l=8.1u
 XL10 GCLK 0 cap_cmim w=5.6u l=5.6u          $ 17 fF of flip-flop clock pins and 30 fF of wiring
 
+* PIN WIRING
+* As on the coder's top. Without it the clock gate's floating latch node, at
+* mid-rail with CLK high, stopped ngspice with 'Timestep too small' on a PD edge.
+XWCK CLK 0 cparasitic c=20f
+XWPD PD 0 cparasitic c=20f
+
 .control
 save v(VDD) i(Vsup) v(PD) v(GCLK) v(PH1) v(PH1B) v(PH1E) v(PH1EB) v(PH2) v(PH2B) v(PH2E) v(PH2EB) v(PHC)
 * largest step 50 ns as in the coder benches, so the power-down clocks cost little

@@ -14,9 +14,12 @@ XW1 clk1_b VSS cparasitic c=5f
 * A rising CLK without GCLK disarms it. GCLK rises two gates after CLK, so
 * arm2 drops for a few gates at every rising edge, while CLK holds clk2 low.
 * Nothing here switches in power-down, where arm2 stays low.
+* CLK sits on XCK2's pin A, at the rail end of the PMOS stack, so that the
+* stack node is held at VDD in power-down. On pin B it floated near mid-rail
+* and the bench stopped with 'Timestep too small' at the next CLK edge.
 XARM arm2 CLK clk1_b arm2_n VDD VSS sg13g2_a21oi_1
 XARMN arm2_n arm2 GCLK VDD VSS sg13g2_nor2_1
-XCK2 clk2 arm2_n CLK VDD VSS sg13g2_nor2_1
+XCK2 clk2 CLK arm2_n VDD VSS sg13g2_nor2_1
 XC2B clk2_b clk2 VDD VSS sg13g2_inv_1
 XW2 clk2 VSS cparasitic c=5f
 XW3 clk2_b VSS cparasitic c=5f
