@@ -26,21 +26,19 @@ XW3 clk2_b VSS cparasitic c=5f
 
 * NON-OVERLAP LOOP
 * Each phase may start only after the other phase's complement output has
-* been high for the gap, so the gap includes the far driver's delay. The gap
-* is the length of the other phase times a capacitor ratio.
+* been high for the gap, so the gap includes the far driver's delay.
 XGR1 gap1_hold PH1B VDD VSS sg13g2_inv_2                $ drives the rppd, inv_2 so its NMOS stays small against 46 kOhm at ss
 XGR2 gap2_hold PH2B VDD VSS sg13g2_inv_2                $ as XGR1
-XGAP1 gap1_hold ready1 ready1_n VDD VSS clockgen_ratio cs=6.3u ms=2  $ 60 fF against 1 pF
-XGAP2 gap2_hold ready2 ready2_n VDD VSS clockgen_ratio cs=6.3u ms=2  $ as XGAP1
+XGAP1 gap1_hold ph1b_n ready1 ready1_n VDD VSS clockgen_delay rlen=87.6u cw=14u  $ 46 kOhm and 0.3 pF, gap 18 ns at tt
+XGAP2 gap2_hold ph2b_n ready2 ready2_n VDD VSS clockgen_delay rlen=87.6u cw=14u  $ as XGAP1
 
 * LATE PHASES
 * The late phase falls one delay after its early phase. The delay starts
-* from an inverter beside PHxE's driver, so the lead is the element alone,
-* timed from the early phase's length by the same capacitor ratio as the gap.
+* from an inverter beside PHxE's driver, so the lead is the element alone.
 XLR1 late1_hold p1_sel_n VDD VSS sg13g2_inv_2           $ as XGR1
 XLR2 late2_hold p2_sel_n VDD VSS sg13g2_inv_2           $ as XGR1
-XLATE1 late1_hold late1 late1_n VDD VSS clockgen_ratio cs=3.9u ms=8  $ 23 fF against 1 pF
-XLATE2 late2_hold late2 late2_n VDD VSS clockgen_ratio cs=3.9u ms=8  $ as XLATE1
+XLATE1 late1_hold late1_hold late1 late1_n VDD VSS clockgen_delay rlen=40u cw=8u  $ 21 kOhm and 0.1 pF, lead 3.9 ns at tt
+XLATE2 late2_hold late2_hold late2 late2_n VDD VSS clockgen_delay rlen=40u cw=8u  $ as XLATE1
 
 * PHASE LOGIC
 * Every output is one gate and one driver away from the clock or from a
@@ -81,34 +79,21 @@ XPH2B PH2B ph2b_n VDD VSS sg13g2_inv_4                  $ as XPH1E
 
 .ends clockgen
 
-* RATIO DELAY ELEMENT
-* Y rises after HOLD falls by the length of the last HOLD pulse times the
-* ramp capacitor over ms times the reference capacitor. While HOLD is high, a unit PMOS charges the reference
-* capacitor and the inverter is auto-zeroed with the plate on it. When HOLD
-* falls, ms units charge the ramp capacitor from zero with the plate on it,
-* and the inverter fires when the ramp reaches the held voltage. Both ramps
-* start from zero on matched sources, so the delay is a capacitor ratio.
-.subckt clockgen_ratio HOLD Y YB VDD VSS cb=25.8u cs=5.5u ms=8
-XHB holdb HOLD VDD VSS sg13g2_inv_1
-
-* REFERENCE RAMP
-XSB big holdb VDD VDD sg13_lv_pmos w=0.15u l=4u        $ unit source, about 1 uA at tt
-XRB big holdb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XCB big VSS cap_cmim w={cb} l={cb}
-XPB plate HOLD big VSS sg13_lv_nmos w=0.3u l=0.13u
-
-* TIMED RAMP
-XSS ramp HOLD VDD VDD sg13_lv_pmos w=0.15u l=4u m={ms}
-XRS ramp HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XCS ramp VSS cap_cmim w={cs} l={cs}
-XPS plate holdb ramp VSS sg13_lv_nmos w=0.3u l=0.13u
-
-* AUTO-ZEROED INVERTER
-XCC plate sense cap_cmim w=2.6u l=2.6u                 $ 10 fF
-XAZ sense HOLD out VSS sg13_lv_nmos w=0.15u l=0.13u
-XIP out sense VDD VDD sg13_lv_pmos w=0.3u l=0.5u       $ long, to keep the auto-zero current low
-XIN out sense VSS VSS sg13_lv_nmos w=0.15u l=0.5u
-XKP sense out VDD VDD sg13_lv_pmos w=0.15u l=4u        $ weak keeper, holds the fired state
-XY Y HOLD out VDD VSS sg13g2_nor2_1
-XYB YB Y VDD VSS sg13g2_inv_1
-.ends clockgen_ratio
+* DELAY ELEMENT
+* Y rises td after HOLD falls, and YB falls with it. HOLD drives the rppd
+* itself, so no switch sits between the resistor and the rail. CLEAR high
+* pulls the sense node low and resets Y within a few gate delays, while
+* HOLD high recharges the capacitor through the rppd off the timed edges.
+* The sense stage trips near the NMOS threshold, which rises at ss_cold and
+* falls at ff_hot. That offsets the rppd and cmim corners (about +-20% on
+* RC).
+.subckt clockgen_delay HOLD CLEAR Y YB VDD VSS rlen=100u cw=10u
+XR node HOLD VSS rppd w=0.5u l={rlen}                  $ low TC, the length sets td
+XC node VSS cap_cmim w={cw} l={cw}                     $ sets td with the rppd
+XSP sense node VDD VDD sg13_lv_pmos w=1.8u l=1u       $ W/L of 1.8 against 92 puts the trip near Vthn
+XSN sense node VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4 $ wide, so the sense edge is fast at ss_cold
+XCLR sense CLEAR VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ beats XSP while the node recharges, little drain on the sense node
+XIP YB sense VDD VDD sg13_lv_pmos w=0.84u l=0.13u     $ light first stage, as in buf_1
+XIN YB sense VSS VSS sg13_lv_nmos w=0.55u l=0.13u     $ as XIP
+XIY Y YB VDD VSS sg13g2_inv_1
+.ends clockgen_delay
