@@ -89,7 +89,7 @@ Clock generator and logic
 - At the crossings (doc/crossings.txt) the non-overlap gap came out at 13.1 ns with slow
   transistors, fast passives, 1.14 V and -20 C, and at 31.6 ns with fast transistors, slow
   passives, 1.26 V and 85 C. The delay element's sense stage cancels the correlated RC and
-  transistor corners, but when they move apart the two errors add. Three recorded attempts to
+  transistor corners, but when they move apart the two errors add. Four recorded attempts to
   mend it all missed, so the case stays in signoff/pending and the committed clock generator is
   still the threshold-sensed one:
 
@@ -117,7 +117,76 @@ Clock generator and logic
     with the step within 0.001 mV of the committed circuit, and an idle run at tt gave 0 wrong
     decisions of 288 and start-up in 12 clocks.
   - The lead is still a plain RC delay in that design, spreading 1.88 ns against a 2 ns window.
-    The next attempt should time it from the same capacitor ratio as the gap.
+  - Attempt 4 (commit 30c8f7b, reverted in 871d776) timed both the gap and the lead by a capacitor
+    ratio in one element. While the element's HOLD input is high, a unit PMOS (0.15/4 um) charges a
+    1 pF reference capacitor from zero and an inverter is auto-zeroed, with a 10 fF coupling
+    capacitor's plate on the reference. When HOLD falls, the plate moves to a ramp capacitor charged
+    from zero by 2 units (gap, 60 fF) or 8 units (lead, 23 fF), and the inverter fires when the ramp
+    reaches the held voltage. Both ramps cover the same voltage range on matched sources, and the
+    coupling capacitor's charge cancels, so the delay is the length of the HOLD pulse (the other
+    phase for the gap, the early phase for the lead) times the capacitor ratio over the unit count.
+  - It met the rows at ff_hot_rcslow, the worst crossing of the committed circuit, but missed them
+    at the three cold corners and on the lead at tt:
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Corner
+         - Gap min (ns)
+         - Gap max (ns)
+         - Lead min (ns)
+         - Lead max (ns)
+       * - tt
+         - 17.68
+         - 24.18
+         - 4.69
+         - 5.26
+       * - ss_cold
+         - 19.49
+         - 27.88
+         - 5.67
+         - 6.54
+       * - ff_hot
+         - 16.40
+         - 21.25
+         - 3.90
+         - 4.08
+       * - ss_hot_low
+         - 18.76
+         - 24.29
+         - 4.57
+         - 4.70
+       * - ff_hot_low
+         - 16.66
+         - 21.68
+         - 4.05
+         - 4.25
+       * - ss_cold_high
+         - 20.01
+         - 31.77
+         - 6.35
+         - 8.30
+       * - ff_hot_rcslow
+         - 16.24
+         - 20.65
+         - 3.59
+         - 3.72
+       * - ss_cold_rcfast
+         - 23.48
+         - 42.39
+         - 8.90
+         - 12.74
+
+  - The figures come from `signoff sim signoff/coder.toml clockgen --corner tt,ss_cold,ff_hot
+    --samples 0` and `signoff sim benches/stress.toml clockgen --corner
+    ss_hot_low,ff_hot_low,ss_cold_high,ff_hot_rcslow,ss_cold_rcfast --samples 0` on commit 30c8f7b,
+    with the power-down intervals of the bench included.
+  - The cause is the NMOS switch from the ramp to the plate. With 1.14 V at -20 C it passes little
+    more than 0.6 V. In a copy of the ss_cold_rcfast run the held voltage was 0.61 V, and the plate
+    stopped near 0.60 V while the ramp went on to 1.12 V, so the inverter fired on subthreshold
+    leakage. The clock generator also drew 14.49 uW at tt against 5.95 uW. A next attempt would need
+    transmission gates to the plate or a held voltage below about 0.35 V, and a comparator that
+    draws less while it is auto-zeroed.
 - The whole-coder transients spent most of their time points in the clock generator's edges.
   Each gate that switched after the one before it added its own burst of time points, and the
   delay elements reset only after the phase outputs had settled, so each half clock held about
@@ -180,6 +249,18 @@ Clock generator and logic
   clock gate toggles in power-down. The clock generator then draws 25.4 nA at tt, 12.1 nA at ss_cold
   and 384 nA at ff_hot (commit d1a0993). At ff_hot 270 nA of it is leakage, from a copy of the
   power-down interval with CLK held low.
+- Two numerical stops followed at PD edges with the coder's 50 ns largest step. With CLK on pin B of
+  XCK2 the PMOS stack node floated near mid-rail in power-down, and the clock gate's own latch node
+  does the same while CLK is high. CLK now sits on pin A, and the bench carries the top's 20 fF of
+  pin wiring on CLK and PD, as the coder does. All eight corners then run to the end (commit
+  23f99a9). The rows hold at tt, ss_cold and ff_hot, pd_phase_high is 0 everywhere, and the shortest
+  phase pulse is 469.75 to 470.22 ns at the locked corners and 462.26 to 475.00 ns at the crossings.
+  The crossing figures that miss are 13.12, 31.22, 25.98 and 5.22 ns, against 13.12, 31.20, 25.92
+  and 5.23 ns before, now with the entry and exit clocks included.
+- At tt the power-down change costs about 4% in time points: 508 accepted and 197 rejected a clock
+  against 487 and 188, and 2,642 Newton iterations against 2,514 (benches/clockgen.spice with PD
+  held low and a largest step of 50 ns, as the difference between runs of 6.1 and 12 us, on commits
+  b1071f2 and 23f99a9).
 - In the dm_logic testbench the second reset started before the last BIT sample and gave one bit
   error. It is now released 500 ns after that clock edge.
 - A failed meas keeps its old value, which could hide an error or count an edge twice. Each
