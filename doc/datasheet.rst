@@ -75,6 +75,12 @@ Pins
      - in
      - Low resets. INT_RST holds the integrator for 12 clocks after it rises, and CLK may
        start only at its release.
+   * - PD
+     - in
+     - High for power-down. A kit clock gate stops the clock of the clock generator and the
+       logic after a whole pulse, every phase is held off, and the bias pins are held at VSS,
+       so the bias generator should be off as well. Leaving power-down is a reset of 12
+       clocks. Its release is timed against CLK as RST_N's is.
    * - INP, INN
      - in
      - Differential input, common mode VDD/2, within the input range below. Each pin is
@@ -99,6 +105,11 @@ Pins
    * - BIT
      - out
      - The coded bit, registered on the rising edge of CLK.
+   * - OVL
+     - out
+     - High in each clock whose last four bits are equal, registered with BIT, as on CVSD
+       codecs. The idle pattern has at most two equal bits in a row, so OVL marks a slope near
+       overload. It is low through reset and power-down and for the first four bits after them.
 
 Operation
 ---------

@@ -104,6 +104,7 @@ comparator and clock generator changed. They have not been run on the present ci
 | VDD, VSS | supply | 1.14 to 1.26 V |
 | CLK | in | 1.024 MHz; PH1 while high, PH2 while low |
 | RST_N | in | low resets; INT_RST holds the integrator for 12 clocks after it rises |
+| PD | in | high for power-down, in which the kit clock gate stops the clock and the bias pins are held at VSS; leaving it is a reset of 12 clocks. Its release is timed against CLK like RST_N's |
 | INP, INN | in | differential input, common mode VDD/2, ±0.45 V differential up to 725 Hz and σfs/(2πf) above (0.096 V at 3.4 kHz), sampled onto 14.7 pF a pin in PH2 |
 | VREFP, VREFN | in | step reference, VDD/2 ± 0.125 V |
 | VCM | in | output common mode, VDD/2 |
@@ -111,6 +112,7 @@ comparator and clock generator changed. They have not been run on the present ci
 | IBIAS_OTA, IBIAS_CMP | in | 5 uA each, flowing into the pin from a source at VDD |
 | TEST_EN, TEST_BIT | in | with TEST_EN high, TEST_BIT replaces the comparator's decision |
 | BIT | out | the coded bit, registered on the rising edge of CLK |
+| OVL | out | high in each clock whose last four bits are equal, registered with BIT; low through reset and power-down and for four clocks after them |
 
 ## Blocks
 
