@@ -216,7 +216,8 @@ def standard_cell(name, x, y):
                     PORTS[model][text.text_string] = pin_box
     place(cell, x, y)
     subcircuit_ports = {
-        "sg13g2_nand2_1": ["Y", "A", "B", "VDD", "VSS"], "sg13g2_inv_1": ["Y", "A", "VDD", "VSS"],
+        "sg13g2_nand2_1": ["Y", "A", "B", "VDD", "VSS"], "sg13g2_nand2b_2": ["Y", "A_N", "B", "VDD", "VSS"],
+        "sg13g2_inv_1": ["Y", "A", "VDD", "VSS"],
         "sg13g2_inv_2": ["Y", "A", "VDD", "VSS"], "sg13g2_dlygate4sd3_1": ["X", "A", "VDD", "VSS"]}[model]
     for port, net in zip(subcircuit_ports, device["nets"]):
         if port in ("VDD", "VSS"):
@@ -307,11 +308,11 @@ ROWS = [
     ["PARCELS"],
     ["ptap1", "XSTP1", "XSTN1", "XSTP2", "XSTN2", "XSMP1", "XSMN1", "XSMP2", "XSMN2",
      "XBP1N", "XBP2N", "XBN1N", "XBN2N", "XBM1N", "XBM2N", "XBM3N", "XBM4N",
-     "XRV1", "XRV2", "XRON", "XRPN", "XRNN", "XS1P", "XS1N", "XS2P", "XS2N", "XS3P", "XS3N",
-     "XS4P", "XS4N", "XRCM", "XMLK"],
+     "XRV1", "XRV2", "XRON", "XRPN", "XRNN", "XPDOP", "XPDON", "XS1P", "XS1N", "XS2P", "XS2N",
+     "XS3P", "XS3N", "XS4P", "XS4N", "XRCM", "XMLK"],
     ["ntap1", "XBP1P", "XBP2P", "XBN1P", "XBN2P", "XBM1P", "XBM2P", "XBM3P", "XBM4P",
      "XROP", "XRPP", "XRNP", "XS1PB", "XS1NB", "XS3PB", "XS3NB"],
-    ["XGM1", "XGM2", "XGM3", "XGM4", "XRD1", "XRD2", "XRD3"],
+    ["XGM1", "XGM2", "XGM3", "XGM4", "XRD1", "XRD2", "XRD3", "XRT1", "XRT2"],
     ["XCCA", "XCCB", "XCSP", "XCSN", "XCRP", "XCRN"],
     ["ptap1", "XMB0C", "XMB0", "XMB1C", "XPDB1", "XMB1", "XMB3C", "XPDB3", "XMB3", "XMB6", "XMB7", "XMB8",
      "XMM2P", "XMM1P", "XMM2N", "XMM1N", "XPDGP", "XPDGN", "XMCP", "XMCN", "XMSP", "XMSN", "XMSN", "XMSP"],

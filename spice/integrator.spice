@@ -83,12 +83,26 @@ XRD3 RSTDB RSTD VDD VSS sg13g2_inv_2                        ; drives 80 um of PM
 XRON OUTP RSTD OUTN VSS sg13_lv_nmos w=2u l=0.13u
 XROP OUTP RSTDB OUTN VDD sg13_lv_pmos w=4u l=0.13u
 
+* VCM TIES
+* PD opens the ties in power-down, because with the outputs at VCM the OTA's NMOS cascodes and sinks
+* leak about 390 nA at ff_hot. In a normal reset the ties open 0.9 to 1.0 ns after INT_RST at tt,
+* well after the VCMI switches. The nand2b takes PD on its inverted input, because the nand2_2's pins
+* sit too close together for the layout's Via1 pads.
+XRT1 TIEB PD RSTD VDD VSS sg13g2_nand2b_2                   ; drives 80 um of PMOS gate
+XRT2 TIE TIEB VDD VSS sg13g2_inv_2
+
 * The OTA's sinks, held at V(NB), do not exactly balance its loads, and its output current flows
 * through these ties. At ss_cold a mid-supply gate weakly conducts, so they are wide enough to keep
 * the outputs within 1 mV of VCM there.
-XRPN OUTP RSTD VCM VSS sg13_lv_nmos w=20u l=0.13u ng=2
-XRPP OUTP RSTDB VCM VDD sg13_lv_pmos w=40u l=0.13u ng=4
-XRNN OUTN RSTD VCM VSS sg13_lv_nmos w=20u l=0.13u ng=2
-XRNP OUTN RSTDB VCM VDD sg13_lv_pmos w=40u l=0.13u ng=4
+XRPN OUTP TIE VCM VSS sg13_lv_nmos w=20u l=0.13u ng=2
+XRPP OUTP TIEB VCM VDD sg13_lv_pmos w=40u l=0.13u ng=4
+XRNN OUTN TIE VCM VSS sg13_lv_nmos w=20u l=0.13u ng=2
+XRNP OUTN TIEB VCM VDD sg13_lv_pmos w=40u l=0.13u ng=4
+
+* POWER-DOWN
+* The outputs are held at VSS while the ties are open. Off, each pull-down leaks about 0.5 nA at
+* ff_hot. The open NMOS ties still pass about 45 nA each from VCM there.
+XPDOP OUTP PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XPDON OUTN PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 .ends integrator

@@ -87,9 +87,9 @@ XPDVBP VBP PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XPDB1 N1C PDB N1 VSS sg13_lv_nmos w=1u l=0.13u
 XPDB3 N3C PDB N3 VSS sg13_lv_nmos w=1u l=0.13u
 
-* The cascodes' gates are grounded, but the fold nodes settle near VSS as well, so the path from VCM
-* (held on the outputs by the reset) through the cascodes and sinks still carries about 190 nA a side
-* at ff_hot.
+* The cascodes' gates are grounded, but the fold nodes settle near VSS as well. With the outputs at
+* VCM the cascodes and sinks would carry about 190 nA a side at ff_hot, so the integrator holds the
+* outputs at VSS in power-down.
 XPDGP GP PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XPDGN GN PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
