@@ -135,6 +135,21 @@ While RST_N is low and for 12 clocks after it rises, INT_RST ties both virtual g
 and shorts the outputs while the common-mode feedback holds VCM. The coder tracks within 13
 clocks of the release at every corner.
 
+PD high powers the coder down. The kit clock gate in the clock generator stops the clock of the
+clock generator and the logic after a whole pulse, so power-down is entered after a complete
+clock and left with a whole PH1. Every phase is held off, so every parcel and sampling switch is
+open, and INT_RST is high, so the virtual grounds are tied to VCMI. The bias pins are held at VSS,
+the OTA's and the comparator's mirror lines are switched off, and the integrator's outputs are
+held at VSS with their ties to VCM open. BIT and OVL are low. Leaving power-down is a reset: 12
+clocks of INT_RST, after which the coder tracks as after RST_N. With CLK running at the pin the
+coder draws 41.0 nA at tt and 12.8 nA at ss_cold, and 1,089 nA at ff_hot, which misses the
+project's 1 uA (`signoff sim signoff/coder.toml powerdown` on merge commit 390c922, with the
+logic as its routed gates at transistor level).
+
+OVL is high in each clock whose last four bits are equal, registered with BIT. Its history is
+cleared by RST_N and PD and held clear while INT_RST is high, so it first rises on the fourth bit
+after a release.
+
 A decoder is an ideal integrator with the same up and down steps, followed by the band filter.
 The model's figures below use exactly that decoder.
 
@@ -603,6 +618,8 @@ signoff/pending lists what is not met yet with its reason:
   need within CI's 120 minutes (README, Simulation cost).
 - signoff starts its runs in the locked limits file's row order, so the longest runs cannot be
   started first.
+- The power-down current at ff_hot is 1,089 nA against the project's 1 uA. Three recorded
+  attempts are in doc/failures.rst (Power-down current).
 
 Outside CI, `make gates-step` (doc/gates_step_tt.txt) ran the routed gates at transistor level in
 the whole coder's step bench at tt and gave the RTL's step, 2.064 mV and θ 2.109%, on the circuits

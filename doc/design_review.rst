@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
 and the plan. They worked cases through it by hand and with small loop models, and ran no circuit
 simulation. A second review of the plan added cases S1 to S3, and a review of the first circuit, which ran
 it block by block and whole, added R1 to R8. A review of the built specification added R9 to
-R16, of which R9, R10, R11, R12 and R16 are taken up below. Every finding below changed the design, and the last
+R16, of which R9 to R13, R15 and R16 are taken up below. Every finding below changed the design, and the last
 column says which test or run covers it and which part is still to come.
 
 .. list-table::
@@ -241,6 +241,37 @@ column says which test or run covers it and which part is still to come.
        against frequency from the model.
      - Datasheet, Input range, and `make overload-curve`. The model's tests check the largest
        sine against σ fs/(2πf) at 1.6 and 3.4 kHz and the swing at 300 Hz.
+   * - R13
+     - The power-down current can't be seen through the logic's co-simulated view, whose bridges
+       and RTL draw nothing from VDD, and the kit's flip-flops held in reset draw about 19 nA
+       each at tt with CLK running.
+     - false figure
+     - A kit clock gate (sg13g2_lgcp_1) in the clock generator stops the clock of the clock
+       generator and the logic after a whole pulse, and the phases are held off. The bias pins
+       are held at VSS, the comparator's and the OTA's mirror lines are switched off, and the
+       integrator's outputs are held at VSS. The power-down bench runs the flow's routed gates
+       at transistor level, static in power-down, with CLK running at the pin.
+     - Rows powerdown_current (41.0 nA at tt, at most 100), powerdown_current_hot (1,089 nA at
+       ff_hot, at most 1,000, open in signoff/pending with three recorded attempts) and
+       powerdown_held, from `signoff sim signoff/coder.toml powerdown` on merge commit 390c922.
+       The planted fault comparator_powerdown_mirror wires the comparator's power-down switch
+       to VSS and must fail powerdown_current. The wake bench enters power-down in PH1 while
+       coding a sine and leaves it: wake_reset_clocks 12, wake_clocks at most 20, every decision
+       before and after right. The clock generator bench enters in PH1, in the gap and in PH2
+       (clock_powerdown_phases, clock_phase_min), and the logic's testbench in each of them.
+   * - R15
+     - The coincidence output would be high through power-down and after every reset, because
+       BIT is held low in power-down and the comparator repeats one decision through the 12
+       reset clocks.
+     - false output
+     - The bit history is cleared by the asynchronous reset (RST_N low or PD high) and held
+       clear while INT_RST is high, so OVL can rise only on the fourth bit after the release.
+     - The logic's testbenches (tb/dm_ctrl_modes_tb.sv and the random bench with the clock gate
+       modelled): runs of three, four and five equal bits, the idle pattern, power-down entered
+       in PH1, in the gaps and in PH2, and RST_N and PD releases, all in logic_failures. The
+       planted fault logic_ovl_reset stops holding the history clear through INT_RST and must
+       fail logic_failures. The wake bench's outputs row (wake_outputs) reads BIT and OVL low
+       in power-down, and sine_ovl counts the clocks with OVL high on the sine bench.
    * - R16
      - The model's θ was 1.87, 1.88 and 1.85% where the extracted core gives 2.11%, because its
        steps left out the charge each transfer adds beyond the parcels.

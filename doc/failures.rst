@@ -272,6 +272,35 @@ Clock generator and logic
   carry. The fix is the logic as RTL (rtl/dm_ctrl.sv) with a synchronous counter and INT_RST
   taken from a flip-flop, so no decode reaches it.
 
+Power-down current
+------------------
+
+The power-down rows are judged on benches/powerdown.spice, with PD high from power-up, CLK
+running at the pin and the logic as the flow's routed gates at transistor level. The current is
+the supply pin's and the reference and common-mode pins' averages over the last 20 of 30 clocks,
+added in magnitude. The limits are 100 nA at tt and 1 uA at ff_hot.
+
+- Attempt 1 held both bias pins at VSS in power-down and pulled the comparator's PMOS mirror line
+  to VDD, with the clock generator of commit d1a0993 and the logic of commit 288847a. It drew
+  93.2 nA at tt and 2,181 nA at ff_hot (`signoff sim signoff/coder.toml powerdown` on the merge
+  commit 2e0094f). The OTA's PMOS mirror line drooped 130 mV below VDD at ff_hot, because its diode
+  carried the off NMOS mirror's leakage, so the 300 um tail and the loads conducted. The OTA drew
+  1.09 uA from VDD and 0.20 uA through the reset ties from VCM.
+- Attempt 2 added switches to the OTA of the drawn core: VBP pulled to VDD, the NMOS cascodes'
+  gates grounded, and short series switches under the mirror cascodes, which leak far less than
+  the long mirror devices (commit 03ee724, LVS 346 devices). The coder then drew 56.1 nA at tt and
+  1,381 nA at ff_hot, of which 387 nA came from VCM down the NMOS cascode and sink stacks, which no
+  gate switch can cut (merge commit 9879752 with 03ee724).
+- Attempt 3 opened the output ties to VCM in power-down and held the outputs at VSS instead
+  (commit 21e8dc3, LVS 356 devices), and the flow stopped buffering the logic's ports, 45 cells
+  instead of 53 (commit e43af37). The coder draws 41.0 nA at tt, 12.8 nA at ss_cold and 1,089 nA
+  at ff_hot (merge commit 390c922). At ff_hot the logic's gates take 422 nA, the clock generator
+  384 nA (270 nA of it leakage with CLK held), the integrator about 120 nA from VDD and 89 nA from
+  VCM through its two open 20 um ties, and the comparator 43 nA.
+- The ff_hot row stays open in signoff/pending (powerdown_current_hot). The remaining paths are
+  leakage of the kit cells in the logic and the clock generator, the delay elements' wide sense
+  NMOS, the OTA's follower (21 nA) and its tail (21 nA), and the clock gate's own toggling.
+
 Logic in co-simulation
 ----------------------
 

@@ -118,23 +118,56 @@ comparator and clock generator changed. They have not been run on the present ci
 
 | Block | File | Contents |
 |---|---|---|
-| dm_coder | spice/dm_coder.spice | top level, wiring only |
-| integrator | spice/integrator.spice | switches, C_I, reset ties to VCMI and VCM, ota and parcel_array |
+| dm_coder | spice/dm_coder.spice | top level: dm_analog and dm_logic |
+| dm_analog | spice/dm_coder.spice | every block but the logic, the power-down switches on the bias pins, and the top's estimated wiring |
+| integrator | spice/integrator.spice | switches, C_I, reset ties to VCMI and VCM (outputs to VSS in power-down), ota and parcel_array |
 | ota | spice/ota.spice | PMOS-input folded cascode with gain-boosted NMOS cascodes, SC CMFB and its reset preset (port RST); bare, with its loaded inner nodes as ports |
 | ota_wiring | spice/ota_wiring.spice | the OTA's estimated wire loads, for the ota bench only |
 | parcel_array | spice/parcel_array.spice | 2 x (25 + 49) cap_cmim units of 2.5 x 2.5 um, one instance each |
-| comparator | spice/comparator.spice | SC subtractor, PMOS preamp, StrongARM and SR latch |
-| clockgen | spice/clockgen.spice | non-overlapping phases, early phases, strobe, drivers |
+| comparator | spice/comparator.spice | SC subtractor, PMOS preamp, StrongARM and SR latch, mirror held off by PDB |
+| clockgen | spice/clockgen.spice | kit clock gate (GCLK for the logic), non-overlapping phases, early phases, strobe, drivers |
 | dm_logic | spice/dm_logic.spice, spice/dm_ctrl_cosim.inc | simulation view of rtl/dm_ctrl.sv: bridges, d_cosim with Icarus, kit buffers on every output |
 
 The integrator is drawn (see Layout below), so every coder bench and the core's own bench
 simulate its extracted netlist. The other blocks are simulated on their schematics with estimated
 wire loads.
 
-The logic is written once, as rtl/dm_ctrl.sv (bit select, SEL_M2 latch, BIT register and the
-synchronous count of 12 reset clocks). Every whole-coder deck runs it through ngspice's d_cosim,
-and each output reaches the analog blocks through a kit buffer at transistor level. tb/ holds its
-self-checking testbench and the Icarus reset test.
+The logic is written once, as rtl/dm_ctrl.sv (bit select, SEL_M2 latch, BIT register, the
+synchronous count of 12 reset clocks after RST_N or PD, and the OVL run counter). Every
+whole-coder deck runs it through ngspice's d_cosim, and each output reaches the analog blocks
+through a kit buffer at transistor level. tb/ holds its self-checking random testbench (with the
+clock gate modelled), the Icarus reset test and the modes testbench (OVL runs, the idle pattern,
+power-down entered in PH1, in the gaps and in PH2, and releases).
+
+## Modes
+
+In power-down (PD high) the kit clock gate in the clock generator stops GCLK, which clocks the
+logic, after a whole pulse, and every phase is held off. PD resets the logic asynchronously, so
+INT_RST is high, BIT, SEL_M2 and OVL are low, and leaving power-down gives 12 clocks of INT_RST as
+RST_N does. The bias pins are held at VSS, the OTA's and the comparator's mirror lines are
+switched off, and the integrator's outputs are held at VSS with their ties to VCM open. The
+bench's bias generator is off in power-down, as an SoC's would be.
+
+OVL is high in each clock whose last four bits are equal. Its history is cleared by either reset
+and held clear while INT_RST is high, so it can first rise on the fourth bit after a release.
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| current in power-down, CLK running (nA) | 41.0 | 12.8 | 1,089 | 100 at tt, 1,000 at ff_hot |
+| clocks from PD falling to tracking | 12 | 13 | 6 | at most 20 |
+| INT_RST clocks after PD falls | 12 | 12 | 12 | 12 |
+| wrong decisions before and after power-down | 0 of 40 | 0 of 40 | 0 of 40 | 0 |
+| clock generator in power-down (nA) | 25.3 | 11.7 | 383.9 | |
+| shortest phase pulse with entry and exit (ns) | 470.22 | 469.75 | 470.06 | at least 450 |
+
+The current is from `signoff sim signoff/coder.toml powerdown` on merge commit 390c922, the
+wake-up figures from the wake bench at ss_cold and ff_hot on commit 9879752 and at
+tt on commit 390c922, and the clock generator's from its bench on commit 21971c0. The current at
+ff_hot misses the project's 1 uA and stays open in signoff/pending (powerdown_current_hot), with
+three recorded attempts in doc/failures.rst. The wake-up count follows the start-up row's rule:
+it ends at the first clock after which the loop stays within 2.5σ with both common modes within
+10 mV, and at ff_hot the held output is already within the band for the last clocks of the reset,
+because the bench times the sine's zero crossing to the release.
 
 ## Use
 
