@@ -260,6 +260,8 @@ each run, reset included:
 | idle | 3 | 251.1 | 753 | 5.65 at ss_cold, 5.81 at ff_hot |
 | ramp | 3 | 213.1 | 639 | 5.32 at ss_cold, 5.51 at ff_hot, 5.38 at tt |
 | sine | 1 (tt) | 333.1 | 333 | 5.67 |
+| wake | 3 | 72.1 | 216 | not measured alone |
+| powerdown (static, gates at transistor level) | 3 | 31.1 | 93 | not measured alone |
 
 The CPU figures are `/usr/bin/time -v` of single `signoff sim` runs with six to eight
 simulations sharing the 8 cores: idle, ramp and sine on commit cbb62c4, whose circuits are those
