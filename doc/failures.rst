@@ -301,6 +301,16 @@ added in magnitude. The limits are 100 nA at tt and 1 uA at ff_hot.
   leakage of the kit cells in the logic and the clock generator, the delay elements' wide sense
   NMOS, the OTA's follower (21 nA) and its tail (21 nA), and the clock gate's own toggling.
 
+Coincidence output on the sine bench
+------------------------------------
+
+- The sine bench (3.2 kHz, 6 dB below overload) was expected to leave OVL low throughout. It
+  raises OVL for one clock of 300 (`signoff sim signoff/coder.toml sine --corner tt` on commit
+  21971c0). At the sine's steepest fall x moves 0.97 mV a clock, half of σfs, and the bits run
+  0 1 1 1 0 1 1 1 1 0. The down step is σ(1 - θ), so after three ones y can still sit above x,
+  and a fourth follows. OVL as defined (four equal bits) therefore marks slopes from about half of
+  σfs. No fix went in, and the sine_ovl row stays listed as a miss in signoff/pending.
+
 Logic in co-simulation
 ----------------------
 
