@@ -108,8 +108,9 @@ Pins
    * - OVL
      - out
      - High in each clock whose last four bits are equal, registered with BIT, as on CVSD
-       codecs. The idle pattern has at most two equal bits in a row, so OVL marks a slope near
-       overload. It is low through reset and power-down and for the first four bits after them.
+       codecs. The idle pattern has at most two equal bits in a row, and runs of four begin
+       near half the slope limit σfs, so OVL marks a slope from about half of overload. It is
+       low through reset and power-down and for the first four bits after them.
 
 Operation
 ---------
@@ -148,7 +149,9 @@ logic as its routed gates at transistor level).
 
 OVL is high in each clock whose last four bits are equal, registered with BIT. Its history is
 cleared by RST_N and PD and held clear while INT_RST is high, so it first rises on the fourth bit
-after a release.
+after a release. On the sine bench (3.2 kHz, 6 dB below overload) it is high for one clock of
+300, at the sine's steepest fall, because the down step is σ(1 - θ) and a run of three ones can
+leave y above x (`signoff sim signoff/coder.toml sine --corner tt` on commit 21971c0).
 
 A decoder is an ideal integrator with the same up and down steps, followed by the band filter.
 The model's figures below use exactly that decoder.
@@ -620,10 +623,15 @@ signoff/pending lists what is not met yet with its reason:
   started first.
 - The power-down current at ff_hot is 1,089 nA against the project's 1 uA. Three recorded
   attempts are in doc/failures.rst (Power-down current).
+- OVL is high for one clock on the sine bench at half the slope limit, where the row expects
+  it low throughout (doc/failures.rst, Coincidence output on the sine bench).
 
 Outside CI, `make gates-step` (doc/gates_step_tt.txt) ran the routed gates at transistor level in
 the whole coder's step bench at tt and gave the RTL's step, 2.064 mV and θ 2.109%, on the circuits
 before C_I's trim, the quieter comparator and the new clock generator. It has not been run on the
 present circuits.
 `make overload CORNER=tt` (doc/overload_tt.txt) and `make crossings-linearity`
-(doc/crossings_linearity.txt) are recorded there too.
+(doc/crossings_linearity.txt) are recorded there too. `make overload` has not been run since OVL
+was added. At ss_cold_rcfast, where the clock generator's gap is shortest (13.1 ns), the whole
+coder steps 2.015 mV with θ 2.154% and its idle run makes none of 238 decisions wrong
+(`make crossings-coder`, doc/crossings_coder.txt, commit 390c922).

@@ -271,7 +271,8 @@ column says which test or run covers it and which part is still to come.
        in PH1, in the gaps and in PH2, and RST_N and PD releases, all in logic_failures. The
        planted fault logic_ovl_reset stops holding the history clear through INT_RST and must
        fail logic_failures. The wake bench's outputs row (wake_outputs) reads BIT and OVL low
-       in power-down, and sine_ovl counts the clocks with OVL high on the sine bench.
+       in power-down, and sine_ovl counts the clocks with OVL high on the sine bench: one clock
+       at the sine's steepest fall, a listed miss in signoff/pending.
    * - R16
      - The model's θ was 1.87, 1.88 and 1.85% where the extracted core gives 2.11%, because its
        steps left out the charge each transfer adds beyond the parcels.

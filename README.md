@@ -96,6 +96,11 @@ half a period: y followed to 0.602 V, the loop tracked again from the first cloc
 swing, and none of its 1,379 decisions went wrong. The crossings ran on the schematics of commit
 bf5ba09 and the other two on those of commit adec5a6, before the core was drawn and before the
 comparator and clock generator changed. They have not been run on the present circuits.
+`make overload` now also prints where OVL first rises, as the input's slope in units of σfs, but
+it has not been run since OVL was added. `make crossings-coder` (doc/crossings_coder.txt, commit
+efecac7) ran the whole coder at ss_cold_rcfast, the worst crossing for the clock generator's gap:
+the step is 2.015 mV with θ 2.154%, and the idle run tracks in 13 clocks with θ 2.105% and none
+of its 238 decisions wrong.
 
 ## Pins
 
@@ -112,7 +117,7 @@ comparator and clock generator changed. They have not been run on the present ci
 | IBIAS_OTA, IBIAS_CMP | in | 5 uA each, flowing into the pin from a source at VDD |
 | TEST_EN, TEST_BIT | in | with TEST_EN high, TEST_BIT replaces the comparator's decision |
 | BIT | out | the coded bit, registered on the rising edge of CLK |
-| OVL | out | high in each clock whose last four bits are equal, registered with BIT; low through reset and power-down and for four clocks after them |
+| OVL | out | high in each clock whose last four bits are equal, registered with BIT, which happens from about half the slope limit; low through reset and power-down and for four clocks after them |
 
 ## Blocks
 
@@ -149,7 +154,10 @@ switched off, and the integrator's outputs are held at VSS with their ties to VC
 bench's bias generator is off in power-down, as an SoC's would be.
 
 OVL is high in each clock whose last four bits are equal. Its history is cleared by either reset
-and held clear while INT_RST is high, so it can first rise on the fourth bit after a release.
+and held clear while INT_RST is high, so it can first rise on the fourth bit after a release. On
+the sine bench, at half the slope limit, it is high for one clock of 300 (`signoff sim
+signoff/coder.toml sine --corner tt` on commit 21971c0), where the sine_ovl row expects none. The
+row stays listed as a miss in signoff/pending with its cause.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
