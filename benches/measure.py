@@ -503,6 +503,7 @@ BENCHES = {
     "overload": ([bench_overload, overload_ovl, decision_figures], ["clk", "y", "x", "ovl"] + LOOP),
     "sine": ([bench_sine, sine_ovl, decision_figures],
              ["clk", "y", "x", "vsup", "isup", "irefp", "irefn", "icm", "icmi", "ovl"] + LOOP),
+    "onset": ([overload_ovl, decision_figures], ["clk", "y", "x", "ovl"] + LOOP),
     "wake": ([bench_wake, wake_decisions],
              ["clk", "pd", "y", "x", "bit", "ovl", "out_cm", "vg_cm", "vcm", "vcmi"] + LOOP),
     "powerdown": ([bench_powerdown],

@@ -632,6 +632,7 @@ before C_I's trim, the quieter comparator and the new clock generator. It has no
 present circuits.
 `make overload CORNER=tt` (doc/overload_tt.txt) and `make crossings-linearity`
 (doc/crossings_linearity.txt) are recorded there too. `make overload` has not been run since OVL
-was added. At ss_cold_rcfast, where the clock generator's gap is shortest (13.1 ns), the whole
+was added. On an input whose slope grows from zero to σfs in 100 clocks, OVL first rises at
+0.585 σfs (`make onset CORNER=tt`, doc/onset_tt.txt, commit d59e41d). At ss_cold_rcfast, where the clock generator's gap is shortest (13.1 ns), the whole
 coder steps 2.015 mV with θ 2.154% and its idle run makes none of 238 decisions wrong
 (`make crossings-coder`, doc/crossings_coder.txt, commit 390c922).

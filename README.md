@@ -97,7 +97,10 @@ swing, and none of its 1,379 decisions went wrong. The crossings ran on the sche
 bf5ba09 and the other two on those of commit adec5a6, before the core was drawn and before the
 comparator and clock generator changed. They have not been run on the present circuits.
 `make overload` now also prints where OVL first rises, as the input's slope in units of σfs, but
-it has not been run since OVL was added. `make crossings-coder` (doc/crossings_coder.txt, commit
+it has not been run since OVL was added, because its 1,380 clocks take hours of CPU. `make onset
+CORNER=tt` (doc/onset_tt.txt, commit d59e41d) drives an input whose slope grows from zero to σfs
+in 100 clocks: OVL first rises at 0.585 σfs, 58 clocks in, and none of the 100 decisions is
+wrong. `make crossings-coder` (doc/crossings_coder.txt, commit
 efecac7) ran the whole coder at ss_cold_rcfast, the worst crossing for the clock generator's gap:
 the step is 2.015 mV with θ 2.154%, and the idle run tracks in 13 clocks with θ 2.105% and none
 of its 238 decisions wrong.
