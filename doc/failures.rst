@@ -311,6 +311,27 @@ Coincidence output on the sine bench
   and a fourth follows. OVL as defined (four equal bits) therefore marks slopes from about half of
   σfs. No fix went in, and the sine_ovl row stays listed as a miss in signoff/pending.
 
+Numerical stops at rising CLK edges
+-----------------------------------
+
+- `.ci/run` on a clean clone of commit 3a9b787 ended SIGNOFF FAIL on signoff/coder.toml, because
+  two whole-coder transients stopped with 'Timestep too small': the step bench at tt, mismatch
+  sample 21, at 2.0766 us, and the idle bench at ss_cold at 244.264 us. Both times are rising CLK
+  edges (the second and the 250th). Every other run of that CI reached its end with no wrong
+  decision, and all four faults were caught. The idle run at ss_cold had reached its end on
+  commit 9879752, before the clock generator's fix of commit 23f99a9 and the integrator's output
+  ties of commit 21e8dc3.
+- The suspected cause is the clock generator's arming loop for PH2 (XARM, XARMN), which by
+  design drops for a few gate delays at every rising CLK edge, while CLK holds clk2 low. A runt
+  of partial swing on an internal node is the kind of edge that stopped whole-coder transients
+  before (Clock generator and logic, above).
+- A quick attempt armed PH2 from a kit latch (sg13g2_dlhq_1) that follows the clock gate's enable
+  while CLK is high, so that nothing switches at a clock edge in normal operation. On the clock
+  generator bench it held the gap, lead and pulse rows, but a gap of 4.9 us across a power-down
+  interval and three phase outputs high in power-down at tt, ss_cold and ff_hot, because PD then
+  stops PH1 and PH2 on different clocks. It was not taken. The fix is still to be made, and the
+  stops must be gone before the power-down work is signed off.
+
 Logic in co-simulation
 ----------------------
 

@@ -30,6 +30,15 @@ III.
 
 ## Results
 
+`.ci/run` on a clean clone of commit 3a9b787, with power-down and OVL, ended SIGNOFF FAIL on
+signoff/coder.toml after 60 minutes on 8 cores (20,393 s user and 180 s system, 343
+CPU-minutes, for that configuration alone). Two whole-coder transients stopped with 'Timestep
+too small' at rising CLK edges, the step bench's mismatch sample 21 at tt and the idle bench at
+ss_cold (doc/failures.rst, Numerical stops at rising CLK edges). The power-down, wake-up and
+OVL rows of that run are those of the Modes section below, and the four faults were caught.
+signoff/integrator.toml did not run after the failure. The table below is still the last run
+that passed.
+
 The figures below are from `.ci/run` on a clean clone of commit f753281 (`signoff run` on
 signoff/coder.toml and signoff/integrator.toml, SIGNOFF PASS on both after 45 minutes on 8
 cores), from transistor-level simulation and, for the model rows, from the model bench of the
