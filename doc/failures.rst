@@ -321,16 +321,19 @@ Numerical stops at rising CLK edges
   decision, and all four faults were caught. The idle run at ss_cold had reached its end on
   commit 9879752, before the clock generator's fix of commit 23f99a9 and the integrator's output
   ties of commit 21e8dc3.
-- The suspected cause is the clock generator's arming loop for PH2 (XARM, XARMN), which by
-  design drops for a few gate delays at every rising CLK edge, while CLK holds clk2 low. A runt
-  of partial swing on an internal node is the kind of edge that stopped whole-coder transients
-  before (Clock generator and logic, above).
-- A quick attempt armed PH2 from a kit latch (sg13g2_dlhq_1) that follows the clock gate's enable
-  while CLK is high, so that nothing switches at a clock edge in normal operation. On the clock
-  generator bench it held the gap, lead and pulse rows, but a gap of 4.9 us across a power-down
-  interval and three phase outputs high in power-down at tt, ss_cold and ff_hot, because PD then
-  stops PH1 and PH2 on different clocks. It was not taken. The fix is still to be made, and the
-  stops must be gone before the power-down work is signed off.
+- The clock generator's arming loop for PH2 (XARM, XARMN) drops for a few gate delays at every
+  rising CLK edge by design, so it was suspected first. Two changes to it were tried and not
+  taken. A kit latch (sg13g2_dlhq_1) that follows the clock gate's enable while CLK is high gave
+  a gap of 4.9 us across a power-down interval and three phase outputs high in power-down on the
+  clock generator bench, because PD then stops PH1 and PH2 on different clocks. A disarm term
+  that waits for CLK through a kit delay cell held every clock generator row, but raised its
+  power-down current to 71.5 nA at tt, and the step bench at tt with its 30 mismatch samples
+  still stopped at 2.0766 us, now in samples 21 and 23 (`signoff sim signoff/coder.toml step
+  --corner tt` on commit 5fea01c with that change). So the arming loop is not the cause.
+- The stopped deck of sample 21, run again with ngspice alone, every node saved and the end
+  time cut to 2.1 us, passed the same edge. The stop depends on the time points that lead up to
+  the edge, and its cause is not known yet. It must be found and cured before the power-down
+  work is signed off, with the tolerances chosen on a closed-loop run as before.
 
 Logic in co-simulation
 ----------------------
