@@ -625,6 +625,11 @@ signoff/pending lists what is not met yet with its reason:
   attempts are in doc/failures.rst (Power-down current).
 - OVL is high for one clock on the sine bench at half the slope limit, where the row expects
   it low throughout (doc/failures.rst, Coincidence output on the sine bench).
+- `.ci/run` on commit 3a9b787, the first with power-down and OVL, ended SIGNOFF FAIL: two
+  whole-coder transients stopped at rising CLK edges (step at tt, mismatch sample 21, and idle
+  at ss_cold). The cause is not found yet (doc/failures.rst, Numerical stops at rising CLK
+  edges), so the figures of this datasheet that come from a passing CI run are those of commit
+  f753281, and the power-down figures are from single runs named beside them.
 
 Outside CI, `make gates-step` (doc/gates_step_tt.txt) ran the routed gates at transistor level in
 the whole coder's step bench at tt and gave the RTL's step, 2.064 mV and θ 2.109%, on the circuits
