@@ -200,10 +200,32 @@ def decisions(time, phc, preamp, cmp, int_rst, vdd):
     strobes = strobes[(strobes > released[-1]) & (strobes + DECISION_DELAY <= time[-1])][1:]
     if len(strobes) < 2:
         raise MeasureError("fewer than two strobes after reset")
+    margin = float(np.min(np.abs(sample(time, preamp, strobes))))
+    return wrong_decisions(time, preamp, cmp, strobes, vdd), len(strobes), margin
+
+
+def wrong_decisions(time, preamp, cmp, strobes, vdd):
+    """Strobes at which CMP, read DECISION_DELAY later, disagrees with the preamplifier's sign."""
     sign = sample(time, preamp, strobes) > 0
     decided = logic_level(sample(time, cmp, strobes + DECISION_DELAY), vdd) == 1
-    margin = float(np.min(np.abs(sample(time, preamp, strobes))))
-    return int(np.sum(sign != decided)), len(strobes), margin
+    return int(np.sum(sign != decided))
+
+
+def clocks_to_release(time, clk, int_rst, vdd, start):
+    """Rising CLK edges from start to the single fall of INT_RST after it."""
+    falls = crossings(time, int_rst, vdd / 2, rising=False)
+    falls = falls[falls > start]
+    if len(falls) != 1:
+        raise MeasureError(f"INT_RST falls {len(falls)} times after release, not once")
+    edges = crossings(time, clk, vdd / 2, rising=True)
+    return int(np.sum((edges > start) & (edges < falls[0])))
+
+
+def held_wrong(table, window, vdd, high, low):
+    """Signals out of their held state in window: those named in high that dip below 90% of the
+    supply, and those named in low that rise above 10%."""
+    return (sum(int(np.any(table[name][window] < 0.9 * vdd)) for name in high)
+            + sum(int(np.any(table[name][window] > 0.1 * vdd)) for name in low))
 
 
 def reset_clocks(time, clk, rst_n, int_rst, vdd, settled):
@@ -219,12 +241,7 @@ def reset_clocks(time, clk, rst_n, int_rst, vdd, settled):
         raise MeasureError("no record between the supply settling and reset release")
     if np.any(int_rst[during] < 0.9 * vdd):
         raise MeasureError("INT_RST is not high throughout reset")
-    falls = crossings(time, int_rst, vdd / 2, rising=False)
-    falls = falls[falls > release[0]]
-    if len(falls) != 1:
-        raise MeasureError(f"INT_RST falls {len(falls)} times after release, not once")
-    edges = crossings(time, clk, vdd / 2, rising=True)
-    return int(np.sum((edges > release[0]) & (edges < falls[0])))
+    return clocks_to_release(time, clk, int_rst, vdd, release[0])
 
 
 def decision_figures(table, vdd):
@@ -427,18 +444,12 @@ def bench_wake(table, vdd):
     clocks = startup_clocks(columns["y"], columns["x"], columns["out_cm"], columns["vcm"],
                             columns["vg_cm"], columns["vcmi"], release)
 
-    falls = crossings(time, table["int_rst"], vdd / 2, rising=False)
-    falls = falls[falls > wake]
-    if len(falls) != 1:
-        raise MeasureError(f"INT_RST falls {len(falls)} times after PD falls, not once")
-    edges = crossings(time, table["clk"], vdd / 2, rising=True)
-    reset = int(np.sum((edges > wake) & (edges < falls[0])))
+    reset = clocks_to_release(time, table["clk"], table["int_rst"], vdd, wake)
 
     held = (time >= sleep + 100e-9) & (time <= wake)
     if not np.any(held):
         raise MeasureError("no record in power-down")
-    wrong = (int(np.any(table["int_rst"][held] < 0.9 * vdd))
-             + sum(int(np.any(table[name][held] > 0.1 * vdd)) for name in ("bit", "ovl")))
+    wrong = held_wrong(table, held, vdd, ["int_rst"], ["bit", "ovl"])
     return {"wake_clocks": clocks, "wake_reset_clocks": reset, "pd_outputs_wrong": wrong,
             "ovl_clocks": high_clocks(table, instants, vdd, "ovl")}
 
@@ -465,11 +476,8 @@ def wake_decisions(table, vdd):
     after = int(np.sum(quiet & (strobes > wake)))
     if before < 5 or after < 5:
         raise MeasureError(f"{before} decisions before power-down and {after} after, fewer than 5")
-    strobes = strobes[quiet]
-    sign = sample(time, table["preamp"], strobes) > 0
-    decided = logic_level(sample(time, table["cmp"], strobes + DECISION_DELAY), vdd) == 1
-    return {"wrong_decisions": int(np.sum(sign != decided)), "decisions_before": before,
-            "decisions_after": after}
+    wrong = wrong_decisions(time, table["preamp"], table["cmp"], strobes[quiet], vdd)
+    return {"wrong_decisions": wrong, "decisions_before": before, "decisions_after": after}
 
 
 def bench_powerdown(table, vdd):
@@ -483,9 +491,8 @@ def bench_powerdown(table, vdd):
     currents = {name: abs(average(time, table[name], start, stop))
                 for name in ("isup", "irefp", "irefn", "icm", "icmi")}
     window = (time >= start) & (time <= stop)
-    wrong = int(np.any(table["int_rst"][window] < 0.9 * vdd))
-    wrong += sum(int(np.any(table[name][window] > 0.1 * vdd))
-                 for name in ("bit", "ovl", "gclk", "ph1", "ph2", "ph1e", "ph2e", "phc"))
+    wrong = held_wrong(table, window, vdd, ["int_rst"],
+                       ["bit", "ovl", "gclk", "ph1", "ph2", "ph1e", "ph2e", "phc"])
     return {"current_na": sum(currents.values()) * 1e9, "supply_na": currents["isup"] * 1e9,
             "pins_na": (sum(currents.values()) - currents["isup"]) * 1e9, "held_wrong": wrong}
 
