@@ -13,9 +13,7 @@ XINT VDD VSS OUTP OUTN VREFP VREFN VCM VCMI IBIAS_OTA PH1 PH1B PH1E PH2 PH2B PH2
 + PD PDB integrator
 XCMP VDD VSS INP INN OUTP OUTN VCMI IBIAS_CMP PH1 PH1B PH2 PH2B PH2E comparator_load
 XTIE CMP VDD VSS sg13g2_tielo
-XPDI PDB PD VDD VSS sg13g2_inv_1
-XPDO IBIAS_OTA PD VSS VSS sg13_lv_nmos w=1u l=0.13u
-XPDC IBIAS_CMP PD VSS VSS sg13_lv_nmos w=1u l=0.13u
+XPWR VDD VSS PD PDB IBIAS_OTA IBIAS_CMP dm_powerdown
 XWIRE VSS PH1 PH1B PH2 PH2B PH1E PH2E PHC CMP SEL_M2 INT_RST CLK RST_N TEST_EN TEST_BIT INP INN BIT
 + VREFP VREFN VCM VCMI IBIAS_OTA IBIAS_CMP PD OVL GCLK PDB dm_coder_wiring
 

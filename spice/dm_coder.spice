@@ -19,16 +19,21 @@ XINT VDD VSS OUTP OUTN VREFP VREFN VCM VCMI IBIAS_OTA PH1 PH1B PH1E PH2 PH2B PH2
 + PD PDB integrator
 XCMP VDD VSS INP INN OUTP OUTN VCMI IBIAS_CMP PH1 PH1B PH2 PH2B PH2E PHC CMP PDB comparator
 
-* POWER-DOWN
-* The bias generator is off in power-down, and these switches hold both bias pins at VSS so that
-* no mirror copies its leakage.
-XPDI PDB PD VDD VSS sg13g2_inv_1
-XPDO IBIAS_OTA PD VSS VSS sg13_lv_nmos w=1u l=0.13u      $ sinks the off generator's leakage
-XPDC IBIAS_CMP PD VSS VSS sg13_lv_nmos w=1u l=0.13u
+XPWR VDD VSS PD PDB IBIAS_OTA IBIAS_CMP dm_powerdown
 
 XWIRE VSS PH1 PH1B PH2 PH2B PH1E PH2E PHC CMP SEL_M2 INT_RST CLK RST_N TEST_EN TEST_BIT INP INN BIT
 + VREFP VREFN VCM VCMI IBIAS_OTA IBIAS_CMP PD OVL GCLK PDB dm_coder_wiring
 .ends dm_analog
+
+* POWER-DOWN
+* The bias generator is off in power-down, and these switches hold both bias pins at VSS so that
+* no mirror copies its leakage. A subcircuit of its own, so that the benches' open-loop top
+* carries the same switches.
+.subckt dm_powerdown VDD VSS PD PDB IBIAS_OTA IBIAS_CMP
+XPDI PDB PD VDD VSS sg13g2_inv_1
+XPDO IBIAS_OTA PD VSS VSS sg13_lv_nmos w=1u l=0.13u      $ sinks the off generator's leakage
+XPDC IBIAS_CMP PD VSS VSS sg13_lv_nmos w=1u l=0.13u
+.ends dm_powerdown
 
 * WIRING
 * Estimated wire loads of the top, in a subcircuit of their own so that the benches' open-loop top
