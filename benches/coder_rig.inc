@@ -48,3 +48,11 @@ XOW ovl vss cparasitic c=30f
 * devices are present. With reltol = 1e-3 a few idle decisions within 0.2 mV of zero at the
 * preamplifier output went against its sign.
 .option method=gear reltol=3e-4 trtol=1
+
+* LARGEST STEP
+* Every deck's transient takes its largest step from here. With 50 ns, whole-coder runs stopped
+* with 'Timestep too small' in the first step after a rising CLK edge: 6 of 280 step decks at tt
+* with seeded mismatch (80 run to the eighth rising edge, 200 to the second). With 20 ns none of
+* 280 with the same seeds stopped. It costs about 7% more a clock (doc/failures.rst, Numerical
+* stops at rising CLK edges).
+.param tstep_max=20n

@@ -24,7 +24,7 @@ RPD pd_src pd 1k
 + v(xdut.xana.phc) v(xdut.xana.xcmp.outp) v(xdut.xana.xcmp.outn) v(xdut.cmp) v(xdut.int_rst) v(vdd)
 * 250 clocks leave about 225 after reset and start-up, at least four idle periods of 49 clocks, so
 * theta from the double ones spans three intervals or more and reads within 0.02 points
-.tran 10n {tclk0+250*tclk} 0 50n
+.tran 10n {tclk0+250*tclk} 0 {tstep_max}
 
 .control
 run

@@ -62,7 +62,7 @@ RPD pd_src pd 1k
 
 .save v(clk_src) v(xdut.outp) v(xdut.outn) v(xdut.sel_m2) v(xdut.int_rst) v(vrefp_src) v(vrefn_src)
 * the five windows and the walks between them, and no clock more
-.tran 10n {tint+169.75*tclk} 0 50n
+.tran 10n {tint+169.75*tclk} 0 {tstep_max}
 
 .control
 run

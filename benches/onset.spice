@@ -26,7 +26,7 @@ RPD pd_src pd 1k
 
 .save v(clk_src) v(xdut.xana.outp) v(xdut.xana.outn) v(xdut.int_rst) v(inp_src) v(inn_src)
 + v(xdut.xana.phc) v(xdut.xana.xcmp.outp) v(xdut.xana.xcmp.outn) v(xdut.cmp) v(ovl)
-.tran 10n {tint+tgrow+tclk} 0 50n
+.tran 10n {tint+tgrow+tclk} 0 {tstep_max}
 
 .control
 run

@@ -28,7 +28,7 @@ RTB test_bit_src test_bit 1k
 .save v(clk_src) v(vdd) i(vidd) i(vrp) i(vrn) i(vcm) i(vci) v(int_rst) v(bit) v(ovl) v(gclk)
 + v(xana.ph1) v(ph2) v(xana.ph1e) v(xana.ph2e) v(xana.phc)
 * the current is averaged over the last 20 of 30 clocks
-.tran 10n {tclk0+30*tclk} 0 50n
+.tran 10n {tclk0+30*tclk} 0 {tstep_max}
 
 .control
 run

@@ -24,7 +24,7 @@ RPD pd_src pd 1k
 .save v(clk_src) v(xdut.xana.outp) v(xdut.xana.outn) v(xdut.int_rst) v(inp_src) v(inn_src)
 + v(xdut.xana.phc) v(xdut.xana.xcmp.outp) v(xdut.xana.xcmp.outn) v(xdut.cmp)
 * the row judges clocks 20 to 200 after INT_RST falls
-.tran 10n {tint+201*tclk} 0 50n
+.tran 10n {tint+201*tclk} 0 {tstep_max}
 
 .control
 run

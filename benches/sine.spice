@@ -28,7 +28,7 @@ RPD pd_src pd 1k
 + i(vsup) i(vrp) i(vrn) i(vcm) i(vci)
 + v(xdut.xana.phc) v(xdut.xana.xcmp.outp) v(xdut.xana.xcmp.outn) v(xdut.cmp) v(ovl)
 * the row judges clocks 20 to 320, one period of 3.2 kHz
-.tran 10n {tint+321*tclk} 0 50n
+.tran 10n {tint+321*tclk} 0 {tstep_max}
 
 .control
 run

@@ -26,7 +26,7 @@ RPD pd_src pd 1k
 * Four steps, two each way, give theta within 0.01 points of an eight-step run (2.125 against
 * 2.116% at tt), because the transient has no noise. The 12 reset clocks before them are the
 * logic's own and cannot be cut.
-.tran 10n {tint+4.75*tclk} 0 50n
+.tran 10n {tint+4.75*tclk} 0 {tstep_max}
 
 .control
 run

@@ -37,7 +37,7 @@ RTB test_bit_src test_bit 1k
 + v(xdut.xana.xint.vgn) v(inp_src) v(inn_src) v(bit) v(ovl) v(vcm) v(vcmi) v(xdut.xana.phc)
 + v(xdut.xana.xcmp.outp) v(xdut.xana.xcmp.outn) v(xdut.cmp) v(xdut.int_rst)
 * 22 clocks after the second release leave the row's 20 and two to confirm the tracking
-.tran 10n {tawake+22*tclk} 0 50n
+.tran 10n {tawake+22*tclk} 0 {tstep_max}
 
 .control
 run

@@ -334,6 +334,39 @@ Numerical stops at rising CLK edges
   time cut to 2.1 us, passed the same edge. The stop depends on the time points that lead up to
   the edge, and its cause is not known yet. It must be found and cured before the power-down
   work is signed off, with the tolerances chosen on a closed-loop run as before.
+- The CI run of commit bad999b failed the same way. To count the stops, the step deck of the
+  tt mismatch samples (from `signoff sim signoff/coder.toml step --corner tt --samples 22` on
+  commit bad999b) was rerun with ngspice alone, one thread a run, for mismatch seeds 1 to 240.
+  With the 50 ns largest step, 4 of 80 runs to 8 us (seeds 1 to 40, largest step 49 or 50 ns)
+  and 2 of 200 runs to 2.2 us (seeds 41 to 240) stopped, all in the first step after a rising
+  CLK edge, five of them at the second edge (2.0766 us). With 100 or 200 ns, 1 of 80 stopped,
+  0.6 ns into a falling edge.
+- The stopped time step was caught by pausing ngspice on the accepted point at the edge and
+  changing one thing before it went on. Its Newton iterations fail at every step size down to
+  5e-19 s, and ngspice names no node, because each retry starts from the last failed iterate:
+  the kit's OSDI models take the previous iterate as their starting point, with no predictor
+  and no limiting. Changing itl4 (to 1,000), abstol, vntol, reltol, gmin, chgtol, trtol or the
+  code models' input limiting (convstep, convabsstep) from that point did not carry the step.
+  Halving or doubling the clock's 1 kOhm source resistance there did, and raising it by 0.1%
+  did not, so the failure follows the edge's own course from that state.
+- Attempt 1, the clock gate. The kit clock gate takes CLK on the bottom NMOS of its output
+  NAND, below a stack node floating near VDD - Vth, the pattern that stopped the phase logic
+  before (Simulation, below). A gate of kit cells with CLK on pin A of its gating NAND (an
+  inverter, a NAND latch set by run and reset by PD while CLK is low, the gating NAND and an
+  inverter) still stopped in 1 of 80 runs to 8 us (seed 12, at 2.0766 us), against 4 of 80
+  with the kit gate. It was not taken, and the kit clock gate stays (R13).
+- Attempt 2, a kit buffer (sg13g2_buf_1) between the CLK pin and the clock generator's inputs:
+  1 of 21 runs of seed 21 with largest steps of 40 to 60 ns still stopped at 2.0766 us. Not
+  taken.
+- Attempt 3, the largest step. With 20 ns (21 ns in half of the first 80), none of the same
+  280 decks stopped: 0 of 80 to 8 us and 0 of 200 to 2.2 us. At the rate of 6 in 280, the
+  chance of no stop in 280 is about 0.2%. cshunt = 1e-15 with 50 ns also gave 0 of 280, but it
+  adds 1 fF to every node, the parcels' top plates among them, and it did not cure the stalls
+  of the phase logic before (Simulation, below), so it was not taken. The rig
+  (benches/coder_rig.inc) now gives every whole-coder deck 20 ns. The runs to 8 us took 43.1
+  CPU-s on average against 40.4 with 50 ns (7% more), and those to 2.2 us 10.1 against 11.7.
+  Why the shorter step helps is not known; it lowers the rate seen in these decks, and the
+  closed-loop runs of CI are the check at every corner.
 
 Logic in co-simulation
 ----------------------

@@ -299,7 +299,10 @@ The whole coder is 270 PSP transistors on the schematics, 98 of them in the cloc
 the extracted netlist: 109 MOS devices once the fingers are merged and 912 wiring capacitors.
 Most of the time points fall in the clock edges. The transient options are gear, reltol = 3e-4
 and trtol = 1, chosen on closed-loop decision counts (doc/failures.rst, Simulation), and they are
-not a lever here.
+not a lever here. The largest step is 20 ns in every whole-coder deck (benches/coder_rig.inc),
+because with 50 ns about 2% of the runs stopped at a rising CLK edge; it costs about 7% more a
+clock than 50 ns (doc/failures.rst, Numerical stops at rising CLK edges). The CPU figures in the
+table above are from runs with 50 ns.
 
 What has been cut, with its record in doc/failures.rst:
 
