@@ -145,7 +145,8 @@ held at VSS with their ties to VCM open. BIT and OVL are low. Leaving power-down
 clocks of INT_RST, after which the coder tracks as after RST_N. With CLK running at the pin the
 coder draws 41.0 nA at tt and 12.8 nA at ss_cold, and 1,089 nA at ff_hot, which misses the
 project's 1 uA (`signoff sim signoff/coder.toml powerdown` on merge commit 390c922, with the
-logic as its routed gates at transistor level).
+logic as its routed gates at transistor level; 41.1, 12.8 and 1,088 nA in the CI run of commit
+976ad65).
 
 OVL is high in each clock whose last four bits are equal, registered with BIT. Its history is
 cleared by RST_N and PD and held clear while INT_RST is high, so it first rises on the fourth bit
@@ -201,8 +202,9 @@ Results
 -------
 
 Every row of the specification is listed below, with its limit, its value at each corner, and
-where the value comes from. Every value is from `.ci/run` on a clean clone of commit f753281,
-which ended SIGNOFF PASS on signoff/coder.toml and signoff/integrator.toml. The transistor rows
+where the value comes from. Every value is from `.ci/run` on a clean clone of commit 976ad65,
+which ended SIGNOFF OPEN on signoff/coder.toml, whose only misses are the rows open in
+signoff/pending, and SIGNOFF PASS on signoff/integrator.toml. The rows marked open stand in signoff/pending with their reasons. The transistor rows
 are at transistor level, with the integrator's extracted netlist in every whole-coder bench and
 the other blocks on their schematics with estimated wire loads. The model rows come from the
 model bench of the same run. At each corner it runs the extracted core's step, the OTA's gain,
@@ -236,20 +238,20 @@ corners with a 5% derate.
      - extracted core
    * - theta (%)
      - 1.0 to 3.0
-     - 2.125
-     - 2.132
-     - 2.107
+     - 2.124
+     - 2.130
+     - 2.106
      - extracted core in the whole coder
    * - theta_mismatch (%)
      - 1.0 to 3.0
-     - 1.74 to 2.47
+     - 1.64 to 2.49
      -
      -
      - extracted core, 30 samples
    * - step_linearity (%)
      - at most 2.0
-     - 0.071
-     - 0.064
+     - 0.066
+     - 0.053
      - 0.081
      - extracted core in the whole coder
    * - ramp_track (σ)
@@ -260,7 +262,7 @@ corners with a 5% derate.
      - whole coder
    * - sine_track (σ)
      - at most 2.5
-     - 1.77
+     - 1.70
      -
      -
      - whole coder
@@ -290,39 +292,39 @@ corners with a 5% derate.
      - whole coder
    * - power (uW)
      - at most 200
-     - 102.2
+     - 102.3
      -
      -
      - whole coder
    * - power_margin (uW), project row
      - at most 120
-     - 102.2
+     - 102.3
      -
      -
      - whole coder
    * - ota_pm (deg)
      - at least 60
-     - 80.1
-     - 81.6
+     - 80.0
+     - 81.5
      - 78.0
      - OTA schematic
    * - ota_cm_pm (deg)
      - at least 60
-     - 91.5
+     - 91.4
      - 87.0
      - 92.1
      - OTA schematic
    * - ota_dc_gain (dB)
      - at least 66
-     - 87.6
-     - 88.2
+     - 87.7
+     - 88.3
      - 85.6
      - OTA schematic
    * - comparator_decision (ns)
      - at most 8
      - 2.07
      - 4.03
-     - 1.26
+     - 1.25
      - comparator schematic
    * - comparator_errors
      - 0
@@ -332,45 +334,45 @@ corners with a 5% derate.
      - comparator schematic
    * - clock gap (ns)
      - 15 to 25
-     - 17.95 to 21.88
-     - 18.32 to 22.65
-     - 18.14 to 22.05
+     - 17.94 to 21.93
+     - 18.32 to 22.71
+     - 18.12 to 22.09
      - clock generator schematic
    * - clock early lead (ns)
      - 3 to 5
      - 3.88 to 3.89
-     - 4.27
+     - 4.27 to 4.28
      - 3.87 to 3.88
      - clock generator schematic
    * - idle_noise (dB below full scale)
      - at least 70
-     - 79.6
+     - 79.4
      - 80.2
      - 78.6
      - model
    * - idle_noise_stretch (dB), stretch
      - at least 76
-     - 79.6
+     - 79.4
      - 80.2
      - 78.6
      - model
    * - idle_noise_margin (dB), project row
      - at least 78
-     - 79.6
+     - 79.4
      - 80.2
      - 78.6
      - model
    * - idle_noise_draws (dB), project row
      - at least 78
      - 79.2
-     - 80.0
-     - 78.4
+     - 79.9
+     - 78.3
      - model, worst of 30 draws
    * - snr_800 (dB), stretch
      - at least 62
      - 67.8
      - 67.9
-     - 67.5
+     - 67.6
      - model
    * - model_step (%)
      - at most 3
@@ -392,7 +394,7 @@ corners with a 5% derate.
      - RTL in Icarus
    * - flow_slack_slow, flow_slack_fast (ns)
      - at least 0
-     - 0.422, 0.143
+     - 0.384, 0.166
      -
      -
      - routed gates, slow and fast Liberty
@@ -402,9 +404,57 @@ corners with a 5% derate.
      -
      -
      - routed gates
+   * - powerdown_current (nA), CLK running
+     - at most 100 at tt
+     - 41.1
+     - 12.8
+     -
+     - whole coder, routed gates at transistor level
+   * - powerdown_current_hot (nA), open
+     - at most 1,000 at ff_hot
+     -
+     -
+     - 1,088
+     - whole coder, routed gates at transistor level
+   * - powerdown_held, clock_powerdown_phases
+     - 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - whole coder; clock generator schematic
+   * - clock_phase_min (ns), entry and exit included
+     - at least 450
+     - 470.22
+     - 469.75
+     - 470.06
+     - clock generator schematic
+   * - wake_clocks
+     - at most 20
+     - 12
+     - 13
+     - 6
+     - whole coder
+   * - wake_reset_clocks
+     - 12
+     - 12
+     - 12
+     - 12
+     - whole coder
+   * - wake_outputs, wake_decisions
+     - 0
+     - 0, 0 of 40
+     - 0, 0 of 40
+     - 0, 0 of 40
+     - whole coder
+   * - sine_ovl (clocks), open
+     - 0
+     - 1
+     -
+     -
+     - whole coder
    * - DRC errors, LVS
      - 0, match
-     - 0, 341 devices and 17 ports
+     - 0, 356 devices and 19 ports
      -
      -
      - integrator layout
@@ -617,7 +667,7 @@ signoff/pending lists what is not met yet with its reason:
 - The clock generator misses its gap and lead rows at four of the crossings where the passives
   move against the transistors (doc/crossings.txt). Three recorded attempts to mend it are in
   doc/failures.rst.
-- `.ci/run` took 252 CPU-minutes in the CI run of commit f753281, against the 180 that two cores
+- `.ci/run` took 347 CPU-minutes in the CI run of commit 976ad65, against the 180 that two cores
   need within CI's 120 minutes (README, Simulation cost).
 - signoff starts its runs in the locked limits file's row order, so the longest runs cannot be
   started first.
@@ -625,11 +675,12 @@ signoff/pending lists what is not met yet with its reason:
   attempts are in doc/failures.rst (Power-down current).
 - OVL is high for one clock on the sine bench at half the slope limit, where the row expects
   it low throughout (doc/failures.rst, Coincidence output on the sine bench).
-- `.ci/run` on commit 3a9b787, the first with power-down and OVL, ended SIGNOFF FAIL: two
-  whole-coder transients stopped at rising CLK edges (step at tt, mismatch sample 21, and idle
-  at ss_cold). The cause is not found yet (doc/failures.rst, Numerical stops at rising CLK
-  edges), so the figures of this datasheet that come from a passing CI run are those of commit
-  f753281, and the power-down figures are from single runs named beside them.
+- The CI runs of commits 3a9b787 and bad999b ended SIGNOFF FAIL because whole-coder transients
+  stopped with 'Timestep too small' at rising CLK edges. With a largest step of 20 ns instead of
+  50, none of 280 seeded step decks stopped where 6 had, and every whole-coder transient of the
+  CI run of commit 976ad65 reached its end. Why the shorter step helps is not known, so a stop
+  is still possible at a rate that those runs could not show (doc/failures.rst, Numerical stops
+  at rising CLK edges).
 
 Outside CI, `make gates-step` (doc/gates_step_tt.txt) ran the routed gates at transistor level in
 the whole coder's step bench at tt and gave the RTL's step, 2.064 mV and θ 2.109%, on the circuits

@@ -367,6 +367,14 @@ Numerical stops at rising CLK edges
   CPU-s on average against 40.4 with 50 ns (7% more), and those to 2.2 us 10.1 against 11.7.
   Why the shorter step helps is not known; it lowers the rate seen in these decks, and the
   closed-loop runs of CI are the check at every corner.
+- In the CI run of commit bb3cc68, the first with 20 ns, every whole-coder transient reached its
+  end, but the model bench failed: the core's own step deck (benches/integrator_step.spice),
+  which the model bench builds on, had been given the rig's step parameter without including
+  the rig. That deck is not a whole-coder deck and keeps its 50 ns (commit 976ad65). `.ci/run`
+  on a clean clone of commit 976ad65 then passed: every whole-coder transient reached its end,
+  with no wrong closed-loop decision, in 347 CPU-minutes (58 minutes on 8 cores). The stop rate
+  at 20 ns is not shown to be zero, only below what 280 decks and one CI run can show, and
+  the cause of the stops is still open.
 
 Logic in co-simulation
 ----------------------

@@ -30,66 +30,75 @@ III.
 
 ## Results
 
-`.ci/run` on a clean clone of commit 3a9b787, with power-down and OVL, ended SIGNOFF FAIL on
-signoff/coder.toml after 60 minutes on 8 cores (20,393 s user and 180 s system, 343
-CPU-minutes, for that configuration alone). Two whole-coder transients stopped with 'Timestep
-too small' at rising CLK edges, the step bench's mismatch sample 21 at tt and the idle bench at
-ss_cold (doc/failures.rst, Numerical stops at rising CLK edges). The power-down, wake-up and
-OVL rows of that run are those of the Modes section below, and the four faults were caught.
-signoff/integrator.toml did not run after the failure. The table below is still the last run
-that passed.
+`.ci/run` on a clean clone of commit 976ad65 passed (exit 0) after 58 minutes on 8 cores:
+SIGNOFF OPEN on signoff/coder.toml, whose only misses are the rows open in signoff/pending, and
+SIGNOFF PASS on signoff/integrator.toml. Every whole-coder transient of that run reached its end,
+and no closed-loop decision went against the preamplifier's sign. The CI runs of commits 3a9b787
+and bad999b, the first with power-down and OVL, had ended SIGNOFF FAIL because whole-coder
+transients stopped with 'Timestep too small' at rising CLK edges; the largest step is now 20 ns
+instead of 50 (doc/failures.rst, Numerical stops at rising CLK edges). The run of commit bb3cc68
+reached the end of every whole-coder transient too, but its model bench failed on a deck that
+took the new step's parameter without the rig that sets it, which commit 976ad65 mended.
 
-The figures below are from `.ci/run` on a clean clone of commit f753281 (`signoff run` on
-signoff/coder.toml and signoff/integrator.toml, SIGNOFF PASS on both after 45 minutes on 8
-cores), from transistor-level simulation and, for the model rows, from the model bench of the
-same run. doc/datasheet.rst has the same table with the source of every figure, the noise budget
-and the plots. The integrator is its extracted netlist in every whole-coder bench, and the OTA,
-comparator, clock generator and logic buffers are schematics with estimated wire loads. Every
-whole-coder transient of that run reached its end, and no closed-loop decision went against the
-preamplifier's sign.
+The figures below are from `.ci/run` on a clean clone of commit 976ad65 (`signoff run` on
+signoff/coder.toml and signoff/integrator.toml), from transistor-level simulation and, for the
+model rows, from the model bench of the same run. doc/datasheet.rst has the same table with the
+source of every figure, the noise budget and the plots. The integrator is its extracted netlist
+in every whole-coder bench, and the OTA, comparator, clock generator and logic buffers are
+schematics with estimated wire loads. The rows marked open stand in signoff/pending with their
+reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | step (mV), whole coder | 1.9 to 2.1 | 1.999 | 1.987 | 2.014 | met |
 | step (mV), extracted core alone | 1.9 to 2.1 | 1.999 | 1.987 | 2.014 | met |
-| theta (%) | 1.0 to 3.0 | 2.125 | 2.132 | 2.107 | met |
-| theta_mismatch (%) | 1.0 to 3.0, 30 samples at tt | 1.74 to 2.47 | | | met |
-| step_linearity (%) | at most 2.0 | 0.071 | 0.064 | 0.081 | met |
+| theta (%) | 1.0 to 3.0 | 2.124 | 2.130 | 2.106 | met |
+| theta_mismatch (%) | 1.0 to 3.0, 30 samples at tt | 1.64 to 2.49 | | | met |
+| step_linearity (%) | at most 2.0 | 0.066 | 0.053 | 0.081 | met |
 | ramp_track (σ) | at most 2.5 | 1.69 | 1.69 | 1.70 | met |
-| sine_track (σ) | at most 2.5 | 1.77 | | | met |
+| sine_track (σ) | at most 2.5 | 1.70 | | | met |
 | idle_theta (%) | 1.0 to 3.0 | 2.128 | 2.105 | 2.128 | met |
 | startup (clocks) | at most 20 | 12 | 13 | 0 | met |
-| power (uW) | at most 200 | 102.2 | | | met |
-| power_margin (uW), project row | at most 120 | 102.2 | | | met |
-| ota_pm (deg) | at least 60 | 80.1 | 81.6 | 78.0 | met |
-| ota_cm_pm (deg) | at least 60 | 91.5 | 87.0 | 92.1 | met |
-| ota_dc_gain (dB) | at least 66 | 87.6 | 88.2 | 85.6 | met |
-| comparator_decision (ns) | at most 8 | 2.07 | 4.03 | 1.26 | met |
+| power (uW) | at most 200 | 102.3 | | | met |
+| power_margin (uW), project row | at most 120 | 102.3 | | | met |
+| ota_pm (deg) | at least 60 | 80.0 | 81.5 | 78.0 | met |
+| ota_cm_pm (deg) | at least 60 | 91.4 | 87.0 | 92.1 | met |
+| ota_dc_gain (dB) | at least 66 | 87.7 | 88.3 | 85.6 | met |
+| comparator_decision (ns) | at most 8 | 2.07 | 4.03 | 1.25 | met |
 | comparator_errors | 0 | 0 | 0 | 0 | met |
-| clock_gap_min, clock_gap_max (ns) | 15 to 25 | 17.95 to 21.88 | 18.32 to 22.65 | 18.14 to 22.05 | met |
-| clock_early_min, clock_early_max (ns) | 3 to 5 | 3.88 to 3.89 | 4.27 | 3.87 to 3.88 | met |
+| clock_gap_min, clock_gap_max (ns) | 15 to 25 | 17.94 to 21.93 | 18.32 to 22.71 | 18.12 to 22.09 | met |
+| clock_early_min, clock_early_max (ns) | 3 to 5 | 3.88 to 3.89 | 4.27 to 4.28 | 3.87 to 3.88 | met |
 | reset_clocks (whole coder, idle bench) | 12 | 12 | 12 | 12 | met |
 | idle, ramp and sine wrong decisions | 0 | 0 of 238, 0 of 200, 0 of 320 | 0 of 238, 0 of 200 | 0 of 238, 0 of 200 | met |
 | logic_failures, logic_reset_unknowns | 0 | 0, 0 | | | met |
-| DRC errors, LVS (integrator) | 0, match | 0, 341 devices and 17 ports | | | met |
-| idle_noise (dB below full scale), model | at least 70 | 79.6 | 80.2 | 78.6 | met |
-| idle_noise_stretch (dB), model, stretch | at least 76 | 79.6 | 80.2 | 78.6 | met |
-| idle_noise_margin (dB), model, project row | at least 78 | 79.6 | 80.2 | 78.6 | met |
-| idle_noise_draws (dB), worst of 30 draws, project row | at least 78 | 79.2 | 80.0 | 78.4 | met |
-| snr_800 (dB), model, stretch | at least 62 | 67.8 | 67.9 | 67.5 | met |
+| DRC errors, LVS (integrator) | 0, match | 0, 356 devices and 19 ports | | | met |
+| idle_noise (dB below full scale), model | at least 70 | 79.4 | 80.2 | 78.6 | met |
+| idle_noise_stretch (dB), model, stretch | at least 76 | 79.4 | 80.2 | 78.6 | met |
+| idle_noise_margin (dB), model, project row | at least 78 | 79.4 | 80.2 | 78.6 | met |
+| idle_noise_draws (dB), worst of 30 draws, project row | at least 78 | 79.2 | 79.9 | 78.3 | met |
+| snr_800 (dB), model, stretch | at least 62 | 67.8 | 67.9 | 67.6 | met |
 | model_step (%), model against the extracted core | at most 3 | 0.44 | 0.38 | 0.53 | met |
 | model_theta (%), model against the extracted core, project row | at most 5 | 0.44 | 0.38 | 0.53 | met |
-| flow_slack_slow, flow_slack_fast (ns) | at least 0 | 0.422, 0.143 | | | met |
+| flow_slack_slow, flow_slack_fast (ns) | at least 0 | 0.384, 0.166 | | | met |
 | flow_violations | 0 | 0 | | | met |
+| powerdown_current (nA), CLK running | at most 100 at tt | 41.1 | 12.8 | | met |
+| powerdown_current_hot (nA) | at most 1,000 at ff_hot | | | 1,088 | open |
+| powerdown_held, clock_powerdown_phases | 0 | 0, 0 | 0, 0 | 0, 0 | met |
+| clock_phase_min (ns), entry and exit included | at least 450 | 470.22 | 469.75 | 470.06 | met |
+| wake_clocks | at most 20 | 12 | 13 | 6 | met |
+| wake_reset_clocks | 12 | 12 | 12 | 12 | met |
+| wake_outputs, wake_decisions | 0 | 0, 0 of 40 | 0, 0 of 40 | 0, 0 of 40 | met |
+| sine_ovl (clocks) | 0 | 1 | | | open |
 
 The startup count runs from RST_N's release, and INT_RST holds the integrator for the first 12
 of those clocks. At ff_hot the loop and both common modes are within their bands from release
 on. C_I's trim squares are sized for the capacitance that the extraction adds to each parcel
-unit, so the extracted step lies within 2.0 mV ±0.7% at every corner. The four planted faults
-of that run are caught: a reset count of 13 in the RTL by logic_failures, the comparator's
-sampling capacitors with a zero dropped by idle_noise (67.6 to 69.4 dB), one C_I square left out
-of the core by its step row (2.15 to 2.17 mV), and four parcel columns whose straps stop one
-unit short by LVS.
+unit, so the extracted step lies within 2.0 mV ±0.7% at every corner. The six planted faults
+of that run are caught: a reset count of 13 in the RTL and an OVL history that survives reset by
+logic_failures, the comparator's power-down switch wired to VSS by powerdown_current (77,160 nA
+at tt), the comparator's sampling capacitors with a zero dropped by idle_noise (67.6 to 69.6 dB),
+one C_I square left out of the core by its step row (2.15 to 2.17 mV), and four parcel columns
+whose straps stop one unit short by LVS.
 
 The comparator's sampling capacitors are two 70 um squares a side (14.7 pF) and its
 preamplifier runs at 18 uA with a 96 um2 pair, so its input-referred noise estimate is 32, 29 and
@@ -173,16 +182,15 @@ row stays listed as a miss in signoff/pending with its cause.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| current in power-down, CLK running (nA) | 41.0 | 12.8 | 1,089 | 100 at tt, 1,000 at ff_hot |
+| current in power-down, CLK running (nA) | 41.1 | 12.8 | 1,088 | 100 at tt, 1,000 at ff_hot |
 | clocks from PD falling to tracking | 12 | 13 | 6 | at most 20 |
 | INT_RST clocks after PD falls | 12 | 12 | 12 | 12 |
 | wrong decisions before and after power-down | 0 of 40 | 0 of 40 | 0 of 40 | 0 |
 | clock generator in power-down (nA) | 25.3 | 11.7 | 383.9 | |
 | shortest phase pulse with entry and exit (ns) | 470.22 | 469.75 | 470.06 | at least 450 |
 
-The current is from `signoff sim signoff/coder.toml powerdown` on merge commit 390c922, the
-wake-up figures from the wake bench at ss_cold and ff_hot on commit 9879752 and at
-tt on commit 390c922, and the clock generator's from its bench on commit 21971c0. The current at
+Every figure of this table, and the OVL count on the sine bench, is from the CI run of commit
+976ad65 (the powerdown, wake, clockgen and sine benches of signoff/coder.toml). The current at
 ff_hot misses the project's 1 uA and stays open in signoff/pending (powerdown_current_hot), with
 three recorded attempts in doc/failures.rst. The wake-up count follows the start-up row's rule:
 it ends at the first clock after which the loop stays within 2.5σ with both common modes within
@@ -265,10 +273,11 @@ four steps) took 29 CPU-seconds at tt on commit f753281, about 3 CPU-seconds a c
 
 | CI run | Value |
 |---|---|
-| `.ci/run` on a clean clone of commit f753281, `/usr/bin/time -v` | 14,957 s user and 152 s system, 252 CPU-minutes |
-| Wall time on 8 cores | 45 minutes (554% CPU) |
-| On 2 cores | about 126 minutes, past CI's 120 |
-| Whole-coder clocks simulated | 2,828 |
+| `.ci/run` on a clean clone of commit 976ad65, `/usr/bin/time -v` | 20,636 s user and 179 s system, 347 CPU-minutes |
+| Wall time on 8 cores | 58 minutes (602% CPU) |
+| On 2 cores | about 174 minutes, past CI's 120 |
+| Whole-coder clocks simulated | 3,137, with the wake and power-down benches |
+| Earlier: `.ci/run` on commit f753281, before power-down and OVL | 252 CPU-minutes for 2,828 clocks, 45 minutes on 8 cores |
 
 The budget is whole-coder clocks times CPU-seconds a clock. The clocks are the simulated time of
 each run, reset included:
@@ -359,6 +368,8 @@ has no constraint. The routed logic is 34 cells (`make flow` on commit 89d10bd).
 ## Open items
 
 signoff/pending lists every row that is not met yet, with its reason: the clock generator's
-misses at the crossings (three attempts to mend them are recorded in doc/failures.rst), the CPU
-budget of `.ci/run` (252 CPU-minutes against 180), and signoff's fixed start order of the runs.
-CI prints the list before it runs signoff.
+misses at the crossings (four attempts to mend them are recorded in doc/failures.rst), the CPU
+budget of `.ci/run` (347 CPU-minutes against 180 in the CI run of commit 976ad65), signoff's
+fixed start order of the runs, the power-down current at ff_hot (1,088 nA against 1,000), OVL's
+one clock on the sine bench, and the findings in the plan documents. CI prints the list before
+it runs signoff.
