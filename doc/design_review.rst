@@ -136,8 +136,9 @@ column says which test or run covers it and which part is still to come.
        Icarus, each output through a kit buffer at transistor level.
      - Every whole-coder transient of CI reaching its end at every corner and in every mismatch
        sample, as in the CI run of commit bf5ba09. The CI runs of commits 3a9b787 and bad999b
-       stopped at rising CLK edges with a 50 ns largest step; with 20 ns every transient of the CI run of commit 976ad65 reached its
-       end (doc/failures.rst, Numerical stops at rising CLK edges). Covered now.
+       stopped at rising CLK edges with a 50 ns largest step; with 20 ns every transient of
+       the CI run of commit 976ad65 reached its end (doc/failures.rst, Numerical stops at
+       rising CLK edges). Covered now.
    * - R2
      - A time step that jumps the StrongARM's reset edge flips the SR latch, so a closed-loop
        run decides wrong while it looks healthy. Open-loop step benches can't show it.
