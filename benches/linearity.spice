@@ -1,5 +1,6 @@
 Linearity bench: step size at five integrator output levels across -0.45 to +0.45 V
 .include $ROOT/spice/dm_coder.spice
+.include $ROOT/benches/coder_wiring.inc
 .include $ROOT/benches/coder_rig.inc
 .include $ROOT/benches/coder_open.inc
 

@@ -1,11 +1,12 @@
 OVL onset bench: whole coder on an input whose slope grows from zero to sigma fs in 100 clocks
 .include $ROOT/spice/dm_coder.spice
+.include $ROOT/benches/coder_wiring.inc
 .include $ROOT/benches/coder_rig.inc
 .include $ROOT/benches/coder_refs.inc
 
 * CODER
 XDUT vdd vss clk rst_n pd inp inn vrefp vrefn vcm vcmi ibias_ota ibias_cmp test_en test_bit bit ovl
-+ dm_coder
++ dm_coder_wired
 
 * STIMULUS
 * x = sigma fs (t - tint)^2 / (2 tgrow) from tint, so its slope reaches sigma fs after tgrow
@@ -25,7 +26,7 @@ VPD pd_src 0 0
 RPD pd_src pd 1k
 
 .save v(clk_src) v(xdut.xana.outp) v(xdut.xana.outn) v(xdut.int_rst) v(inp_src) v(inn_src)
-+ v(xdut.xana.phc) v(xdut.xana.xcmp.outp) v(xdut.xana.xcmp.outn) v(xdut.cmp) v(ovl)
++ v(xdut.phc) v(xdut.xana.xcmp.outp) v(xdut.xana.xcmp.outn) v(xdut.cmp) v(ovl)
 .tran 10n {tint+tgrow+tclk} 0 {tstep_max}
 
 .control
@@ -34,7 +35,7 @@ let clk = v(clk_src)
 let y = v(xdut.xana.outp) - v(xdut.xana.outn)
 let x = v(inp_src) - v(inn_src)
 let int_rst = v(xdut.int_rst)
-let phc = v(xdut.xana.phc)
+let phc = v(xdut.phc)
 let preamp = v(xdut.xana.xcmp.outp) - v(xdut.xana.xcmp.outn)
 let cmp = v(xdut.cmp)
 let ovl = v(ovl)

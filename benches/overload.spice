@@ -1,11 +1,12 @@
 Overload bench: 400 Hz at 0.6 V peak differential for half a period, then idle
 .include $ROOT/spice/dm_coder.spice
+.include $ROOT/benches/coder_wiring.inc
 .include $ROOT/benches/coder_rig.inc
 .include $ROOT/benches/coder_refs.inc
 
 * CODER
 XDUT vdd vss clk rst_n pd inp inn vrefp vrefn vcm vcmi ibias_ota ibias_cmp test_en test_bit bit ovl
-+ dm_coder
++ dm_coder_wired
 
 * STIMULUS
 * Half a period of the tone from tint, beyond the 0.45 V swing from clock 346 to 934. It ends at
@@ -27,7 +28,7 @@ VPD pd_src 0 0
 RPD pd_src pd 1k
 
 .save v(clk_src) v(xdut.xana.outp) v(xdut.xana.outn) v(xdut.int_rst) v(inp_src) v(inn_src)
-+ v(xdut.xana.phc) v(xdut.xana.xcmp.outp) v(xdut.xana.xcmp.outn) v(xdut.cmp) v(ovl)
++ v(xdut.phc) v(xdut.xana.xcmp.outp) v(xdut.xana.xcmp.outn) v(xdut.cmp) v(ovl)
 .tran 10n {tstop+100*tclk} 0 {tstep_max}
 
 .control
@@ -36,7 +37,7 @@ let clk = v(clk_src)
 let y = v(xdut.xana.outp) - v(xdut.xana.outn)
 let x = v(inp_src) - v(inn_src)
 let int_rst = v(xdut.int_rst)
-let phc = v(xdut.xana.phc)
+let phc = v(xdut.phc)
 let preamp = v(xdut.xana.xcmp.outp) - v(xdut.xana.xcmp.outn)
 let cmp = v(xdut.cmp)
 let ovl = v(ovl)

@@ -1,11 +1,12 @@
 Ramp bench: whole coder tracking a 1 V/ms differential ramp
 .include $ROOT/spice/dm_coder.spice
+.include $ROOT/benches/coder_wiring.inc
 .include $ROOT/benches/coder_rig.inc
 .include $ROOT/benches/coder_refs.inc
 
 * CODER
 XDUT vdd vss clk rst_n pd inp inn vrefp vrefn vcm vcmi ibias_ota ibias_cmp test_en test_bit bit ovl
-+ dm_coder
++ dm_coder_wired
 
 * STIMULUS
 * the ramp starts from zero where INT_RST falls and climbs 1 V/ms differential, 0.5 V/ms a side
@@ -22,7 +23,7 @@ VPD pd_src 0 0
 RPD pd_src pd 1k
 
 .save v(clk_src) v(xdut.xana.outp) v(xdut.xana.outn) v(xdut.int_rst) v(inp_src) v(inn_src)
-+ v(xdut.xana.phc) v(xdut.xana.xcmp.outp) v(xdut.xana.xcmp.outn) v(xdut.cmp)
++ v(xdut.phc) v(xdut.xana.xcmp.outp) v(xdut.xana.xcmp.outn) v(xdut.cmp)
 * the row judges clocks 20 to 200 after INT_RST falls
 .tran 10n {tint+201*tclk} 0 {tstep_max}
 
@@ -32,7 +33,7 @@ let clk = v(clk_src)
 let y = v(xdut.xana.outp) - v(xdut.xana.outn)
 let x = v(inp_src) - v(inn_src)
 let int_rst = v(xdut.int_rst)
-let phc = v(xdut.xana.phc)
+let phc = v(xdut.phc)
 let preamp = v(xdut.xana.xcmp.outp) - v(xdut.xana.xcmp.outn)
 let cmp = v(xdut.cmp)
 set wr_singlescale

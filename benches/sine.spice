@@ -1,11 +1,12 @@
 Sine bench: whole coder on a 3.2 kHz sine 6 dB below overload, with its power
 .include $ROOT/spice/dm_coder.spice
+.include $ROOT/benches/coder_wiring.inc
 .include $ROOT/benches/coder_rig.inc
 .include $ROOT/benches/coder_refs.inc
 
 * CODER
 XDUT vdd vss clk rst_n pd inp inn vrefp vrefn vcm vcmi ibias_ota ibias_cmp test_en test_bit bit ovl
-+ dm_coder
++ dm_coder_wired
 
 * STIMULUS
 * overload at 3.2 kHz is sigma fs / (2 pi f) = 0.102 V peak differential; half of it is applied
@@ -26,7 +27,7 @@ RPD pd_src pd 1k
 
 .save v(clk_src) v(xdut.xana.outp) v(xdut.xana.outn) v(xdut.int_rst) v(inp_src) v(inn_src) v(vdd)
 + i(vsup) i(vrp) i(vrn) i(vcm) i(vci)
-+ v(xdut.xana.phc) v(xdut.xana.xcmp.outp) v(xdut.xana.xcmp.outn) v(xdut.cmp) v(ovl)
++ v(xdut.phc) v(xdut.xana.xcmp.outp) v(xdut.xana.xcmp.outn) v(xdut.cmp) v(ovl)
 * the row judges clocks 20 to 320, one period of 3.2 kHz
 .tran 10n {tint+321*tclk} 0 {tstep_max}
 
@@ -42,7 +43,7 @@ let irefp = i(vrp)
 let irefn = i(vrn)
 let icm = i(vcm)
 let icmi = i(vci)
-let phc = v(xdut.xana.phc)
+let phc = v(xdut.phc)
 let preamp = v(xdut.xana.xcmp.outp) - v(xdut.xana.xcmp.outn)
 let cmp = v(xdut.cmp)
 let ovl = v(ovl)

@@ -1,5 +1,6 @@
 Step bench: integrator walked open loop by TEST_BIT through the real logic and switches
 .include $ROOT/spice/dm_coder.spice
+.include $ROOT/benches/coder_wiring.inc
 .include $ROOT/benches/coder_rig.inc
 .include $ROOT/benches/coder_refs.inc
 .include $ROOT/benches/coder_open.inc

@@ -1,11 +1,12 @@
 Wake bench: whole coder coding a sine enters power-down in PH1 and leaves it
 .include $ROOT/spice/dm_coder.spice
+.include $ROOT/benches/coder_wiring.inc
 .include $ROOT/benches/coder_rig.inc
 .include $ROOT/benches/coder_refs.inc
 
 * CODER
 XDUT vdd vss clk rst_n pd inp inn vrefp vrefn vcm vcmi ibias_ota ibias_cmp test_en test_bit bit
-+ ovl dm_coder
++ ovl dm_coder_wired
 
 * POWER-DOWN
 * PD rises a quarter period after a rising CLK edge, in PH1, 20 clocks after INT_RST first falls.
@@ -34,7 +35,7 @@ VTB test_bit_src 0 0
 RTB test_bit_src test_bit 1k
 
 .save v(clk_src) v(pd_src) v(xdut.xana.outp) v(xdut.xana.outn) v(xdut.xana.xint.vgp)
-+ v(xdut.xana.xint.vgn) v(inp_src) v(inn_src) v(bit) v(ovl) v(vcm) v(vcmi) v(xdut.xana.phc)
++ v(xdut.xana.xint.vgn) v(inp_src) v(inn_src) v(bit) v(ovl) v(vcm) v(vcmi) v(xdut.phc)
 + v(xdut.xana.xcmp.outp) v(xdut.xana.xcmp.outn) v(xdut.cmp) v(xdut.int_rst)
 * 22 clocks after the second release leave the row's 20 and two to confirm the tracking
 .tran 10n {tawake+22*tclk} 0 {tstep_max}
@@ -51,7 +52,7 @@ let out_cm = (v(xdut.xana.outp) + v(xdut.xana.outn)) / 2
 let vg_cm = (v(xdut.xana.xint.vgp) + v(xdut.xana.xint.vgn)) / 2
 let vcm = v(vcm)
 let vcmi = v(vcmi)
-let phc = v(xdut.xana.phc)
+let phc = v(xdut.phc)
 let preamp = v(xdut.xana.xcmp.outp) - v(xdut.xana.xcmp.outn)
 let cmp = v(xdut.cmp)
 let int_rst = v(xdut.int_rst)

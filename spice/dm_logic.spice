@@ -7,7 +7,7 @@
 AIN [CLK RST_N PD CMP PH2 TEST_EN TEST_BIT] [clk_d rst_n_d pd_d cmp_d ph2_d test_en_d test_bit_d] dm_logic_in
 
 * RTL
-* The model dm_ctrl_rtl is in dm_ctrl_cosim.inc, which dm_coder.spice includes. A deck of
+* The model dm_ctrl_rtl is in dm_ctrl_cosim.inc, which benches/coder_wiring.inc includes. A deck of
 * dm_logic alone includes it itself. Icarus hands d_cosim the module's inputs in declaration order
 * and then its outputs, so both lists follow the port order of rtl/dm_ctrl.sv.
 ARTL [clk_d rst_n_d pd_d cmp_d ph2_d test_en_d test_bit_d] [bit_d sel_m2_d int_rst_d ovl_d] dm_ctrl_rtl

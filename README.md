@@ -144,8 +144,9 @@ of its 238 decisions wrong.
 
 | Block | File | Contents |
 |---|---|---|
-| dm_coder | spice/dm_coder.spice | top level: dm_analog and dm_logic |
-| dm_analog | spice/dm_coder.spice | every block but the logic, the power-down switches on the bias pins, and the top's estimated wiring |
+| dm_coder | spice/dm_coder.spice | bare top level: dm_analog and dm_logic, with no wire loads, as the macro's LVS compares it |
+| dm_analog | spice/dm_coder.spice | every block but the logic, and the power-down switches on the bias pins; the lines between blocks are ports |
+| dm_coder_wired | benches/coder_wiring.inc | what the benches place: dm_coder with the co-simulation model and the top's estimated wire loads (dm_coder_wiring) |
 | integrator | spice/integrator.spice | switches, C_I, reset ties to VCMI and VCM (outputs to VSS in power-down), ota and parcel_array |
 | ota | spice/ota.spice | PMOS-input folded cascode with gain-boosted NMOS cascodes, SC CMFB and its reset preset (port RST); bare, with its loaded inner nodes as ports |
 | ota_wiring | spice/ota_wiring.spice | the OTA's estimated wire loads, for the ota bench only |
