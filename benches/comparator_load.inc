@@ -24,10 +24,13 @@ XTFPN botn PH1B FBN VDD sg13_lv_pmos w=32u l=0.13u ng=8
 XRSP topp PH2E VCMI VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XRSN topn PH2E VCMI VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
-XWTP topp VSS cparasitic c=5f
-XWTN topn VSS cparasitic c=5f
-XWBP botp VSS cparasitic c=5f
-XWBN botn VSS cparasitic c=5f
+* plate wiring of the drawn comparator, rounded from its extraction
+XWTP topp VSS cparasitic c=95f
+XWTN topn VSS cparasitic c=95f
+XWBP botp VSS cparasitic c=196f
+XWBN botn VSS cparasitic c=196f
+XWSP topp botp cparasitic c=10f
+XWSN topn botn cparasitic c=10f
 
 XPIP VDD topp VDD VDD sg13_lv_pmos w=96u l=1u ng=12
 XPIN VDD topn VDD VDD sg13_lv_pmos w=96u l=1u ng=12

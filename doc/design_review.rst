@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
 and the plan. They worked cases through it by hand and with small loop models, and ran no circuit
 simulation. A second review of the plan added cases S1 to S3, and a review of the first circuit, which ran
 it block by block and whole, added R1 to R8. A review of the built specification added R9 to
-R16, of which R9 to R13, R15 and R16 are taken up below. Every finding below changed the design, and the last
+R16, all taken up below. Every finding below changed the design, and the last
 column says which test or run covers it and which part is still to come.
 
 .. list-table::
@@ -262,6 +262,21 @@ column says which test or run covers it and which part is still to come.
        coding a sine and leaves it: wake_reset_clocks 12, wake_clocks at most 20, every decision
        before and after right. The clock generator bench enters in PH1, in the gap and in PH2
        (clock_powerdown_phases, clock_phase_min), and the logic's testbench in each of them.
+   * - R14
+     - The macro's LVS would meet the top's estimated wire loads and the d_cosim card, the logic's
+       gate view holds output buffers that the routed GDS lacks, and a clocked transient of the
+       flat extracted macro would stall on its kit flip-flops as in R1.
+     - blocks the macro's LVS and its row
+     - spice/dm_coder.spice is a bare top. The wire loads and the co-simulation model are in the
+       wrapper dm_coder_wired (benches/coder_wiring.inc) that every whole-coder bench places,
+       with the lines between the blocks brought out of dm_analog as ports. layout/coder.py
+       draws the logic's four output buffers beside its routed GDS, and the macro's LVS reads
+       the flow's gates exactly as routed with those buffers and no SPEF capacitors. The
+       macro's row is its power-down current with CLK running at the pin, which needs no
+       clocked transient of the gates.
+     - signoff/macro.toml: DRC, LVS, the LEF check and powerdown_current on the flat extracted
+       macro (CI_MACRO_FIGURES). The planted fault macro_logic_outputs_swapped swaps two of the
+       logic's output lines at the top and must fail LVS.
    * - R15
      - The coincidence output would be high through power-down and after every reset, because
        BIT is held low in power-down and the comparator repeats one decision through the 12

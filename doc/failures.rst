@@ -427,6 +427,77 @@ Integrator layout
   the fingers that share every terminal into one device with ng set and the areas summed, 109
   devices in all, and the step bench then took 165 CPU-s with the same step and θ.
 
+Comparator layout
+-----------------
+
+- In the first cut every channel's tracks were sorted by name, so the StrongARM's strobe clkb ran
+  beside latn and nothing ran beside latp. The extraction gave latn 4.4 fF to clkb against 0.4 fF
+  on latp, and the falling strobe gave the latch an offset above 10 mV. The comparator bench got
+  four of its 1 mV decisions wrong at tt.
+- With each pair on adjacent tracks and spare pitches around it, tt and ss_cold decided right,
+  but at ff_hot decisions 3 and 5 came out 0. The pairs still saw different neighbours and
+  lengths: 15 fF more on outn than on outp, latn-midp 1.44 fF against latp-midn 0.27 fF, and
+  FBP-INN 20 fF against 0.06 fF.
+- The routing is now mirror-symmetric. Every pair runs as neighbours between VSS shields in each
+  channel and in the trunk bank, a pair's stubs all run to the farther of its two tracks, the
+  right half of each row is drawn mirrored, and a Metal5 plate on outp stands for the substrate
+  capacitance of XCL's bottom plate on outn. Every P/N difference fell below 0.3 fF on the
+  preamplifier and latch nets, but ff_hot still missed, now at decisions 2 and 6.
+- The cause was the circuit. The bench's decisions 2 to 6 hold FB at a 0.4 V common mode, which
+  puts the top plates near 0.08 V. At ff_hot the tail then sat only 15 mV above the outputs
+  (0.44 V against 0.43 V), the input pair was in triode and the preamplifier's gain at the
+  strobe was 0.15, so the StrongARM alone had to resolve 0.14 mV. The schematic passed only
+  because it is exactly symmetric. The NMOS loads are now four times wider (XNDP and XNDN 16 um,
+  XNXP and XNXN 13.6 um, L = 8 um), which puts the outputs near 0.23 V at ff_hot. The gain at the
+  strobe at that common mode is 5.8, the DC gain 11.6 to 12.4 instead of about 16 and the
+  preamp noise 14.7 to 17.9 uV on the schematic. The drawn comparator then decides every case of
+  its bench at the three corners (`signoff run signoff/comparator.toml`, worst decision 4.30 ns).
+- The comparator bench reads its .noise contributions by device name, and Magic numbers the
+  devices that it extracts, so ngspice stopped on the extracted netlist. layout/name_devices.py
+  gives each merged device its schematic name where exactly one schematic device matches it.
+
+Clock generator layout
+----------------------
+
+- In the first cut every net ran to Metal4 trunks right of the rows, with the resistors and
+  capacitors as a row in the middle. The extracted block carried 837 fF of wiring, the longest gap
+  came out at 26.4 to 29.7 ns and the early lead at 5.15 to 6.83 ns. The phase-2 outputs carried
+  50 fF against 17 fF on phase 1, because their trunks ran to ports at the top. Tracks are now
+  joined by short Metal4 risers near their pins, and each port's own track runs out to the right
+  edge.
+- Routed locally, the block still gave 25.1 ns of gap and 5.19 ns of lead at ss_cold. The gap
+  elements' ready nets crossed the resistor row to reach the logic that they release, so the
+  sense devices now sit beside that logic and the passives stand in a column beside the rows.
+  Wiring fell to 387 fF, but the RC, sense and output nodes of each delay element still carried
+  8 to 25 fF.
+- The weak sense pull-up charges that wiring slowly at the cold corner. Taking out the four sense
+  nets' extracted capacitance alone brought the lead at ss_cold from 4.3 to 3.7 ns. The NMOS and
+  PMOS rows of each element now face each other and send every pin into the channel between them,
+  which narrowed the lead's spread across corners from 1.01 to 0.85 ns.
+- The rest was taken up in the delay elements: rlen 78 um for the gap elements (was 87.6) and
+  31 um for the late ones (was 40). The extracted gap is then 17.03 to 22.54 ns and the lead
+  3.51 to 4.37 ns at the three corners (`signoff sim signoff/clockgen.toml clockgen --corner
+  tt,ss_cold,ff_hot`). The schematic with these lengths gives 16.1 to 20.2 ns and 3.12 to 3.59 ns,
+  so it no longer stands for the drawn block.
+
+Macro
+-----
+
+- The first build of layout/coder.py had ten DRC errors, all in the row of the logic's output
+  buffers and the power-down switches. Via1 and Via2 cuts came out 0.185 or 0.195 um wide, and
+  Metal2 enclosed Via1 by less than 0.005 um, because each cut was snapped edge by edge around a
+  pin centre off the 5 nm grid. Cuts are now drawn around a snapped centre. The switches' gate
+  contacts had about 0.075 um2 of Metal1, under the 0.09 um2 minimum (M1.d), and now have a
+  0.26 by 0.36 um pad.
+- With the comparator upright its ports sat at its top, several hundred um above the clock
+  generator's, and the phase lines came to 44 to 78 fF of top-level wiring. The comparator is now
+  placed flipped about its horizontal axis, so that its ports meet the clock generator's, and the
+  phase lines come to 12 to 45 fF.
+- The flat extracted macro costs about 75 CPU-s a clock in the power-down bench, so its 31-clock
+  deck took 38 CPU-minutes a corner. The deck now runs 16 clocks and averages five from the tenth
+  rising edge, which in the schematic-level power-down bench gave 38.47 nA from VDD against
+  38.38 nA over twenty clocks.
+
 Simulation
 ----------
 

@@ -738,8 +738,9 @@ def run_corner(directory, header, netlist, corner, vdd, temp, cap_corner, pdk_ro
 
     # comparator preamplifier noise and gains
     body = deck_body(os.path.join(ROOT, "benches", "comparator.spice"), stop_at_control=True)
+    cells = kit_cells(body, netlist, pdk_root)
     write_deck(os.path.join(directory, "model_comparator.sp"), "Model bench: comparator preamplifier noise",
-               header, netlist, [], body, COMPARATOR_CONTROL.splitlines(), noise=True)
+               header, netlist, cells, body, COMPARATOR_CONTROL.splitlines(), noise=True)
     text = run_ngspice(directory, "model_comparator.sp", ["comparator_noise.dat"])
     gains = printed(text, ["strobe_gain", "preamp_gain", "share"], "model_comparator.sp")
     noise = read_frequency_table(os.path.join(directory, "comparator_noise.dat"),

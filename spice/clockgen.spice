@@ -6,7 +6,6 @@
 XPDN run PD VDD VSS sg13g2_inv_1                        $ PD arrives through 1 kOhm
 XCG GCLK CLK run VDD VSS sg13g2_lgcp_1
 XC1B clk1_b GCLK VDD VSS sg13g2_inv_1
-XW1 clk1_b VSS cparasitic c=5f
 
 * PHASE 2 CLOCK
 * clk2 is CLK low, armed by a GCLK pulse in the clock high before it, so PH2
@@ -21,24 +20,22 @@ XARM arm2 CLK clk1_b arm2_n VDD VSS sg13g2_a21oi_1
 XARMN arm2_n arm2 GCLK VDD VSS sg13g2_nor2_1
 XCK2 clk2 CLK arm2_n VDD VSS sg13g2_nor2_1
 XC2B clk2_b clk2 VDD VSS sg13g2_inv_1
-XW2 clk2 VSS cparasitic c=5f
-XW3 clk2_b VSS cparasitic c=5f
 
 * NON-OVERLAP LOOP
 * Each phase may start only after the other phase's complement output has
 * been high for the gap, so the gap includes the far driver's delay.
-XGR1 gap1_hold PH1B VDD VSS sg13g2_inv_2                $ drives the rppd, inv_2 so its NMOS stays small against 46 kOhm at ss
+XGR1 gap1_hold PH1B VDD VSS sg13g2_inv_2                $ drives the rppd, inv_2 so its NMOS stays small against 41 kOhm at ss
 XGR2 gap2_hold PH2B VDD VSS sg13g2_inv_2                $ as XGR1
-XGAP1 gap1_hold ph1b_n ready1 ready1_n VDD VSS clockgen_delay rlen=87.6u cw=14u  $ 46 kOhm and 0.3 pF, gap 18 ns at tt
-XGAP2 gap2_hold ph2b_n ready2 ready2_n VDD VSS clockgen_delay rlen=87.6u cw=14u  $ as XGAP1
+XGAP1 gap1_hold ph1b_n ready1 ready1_n VDD VSS clockgen_delay rlen=78u cw=14u  $ 41 kOhm and 0.3 pF, gap 17 ns at tt as drawn; 78u, not 87.6u, makes up for the layout's wiring on the RC, sense and output nodes
+XGAP2 gap2_hold ph2b_n ready2 ready2_n VDD VSS clockgen_delay rlen=78u cw=14u  $ as XGAP1
 
 * LATE PHASES
 * The late phase falls one delay after its early phase. The delay starts
 * from an inverter beside PHxE's driver, so the lead is the element alone.
 XLR1 late1_hold p1_sel_n VDD VSS sg13g2_inv_2           $ as XGR1
 XLR2 late2_hold p2_sel_n VDD VSS sg13g2_inv_2           $ as XGR1
-XLATE1 late1_hold late1_hold late1 late1_n VDD VSS clockgen_delay rlen=40u cw=8u  $ 21 kOhm and 0.1 pF, lead 3.9 ns at tt
-XLATE2 late2_hold late2_hold late2 late2_n VDD VSS clockgen_delay rlen=40u cw=8u  $ as XLATE1
+XLATE1 late1_hold late1_hold late1 late1_n VDD VSS clockgen_delay rlen=31u cw=8u  $ 16 kOhm and 0.1 pF, lead 3.7 ns at tt as drawn; 31u, not 40u, as for XGAP1
+XLATE2 late2_hold late2_hold late2 late2_n VDD VSS clockgen_delay rlen=31u cw=8u  $ as XLATE1
 
 * PHASE LOGIC
 * Every output is one gate and one driver away from the clock or from a

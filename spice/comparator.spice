@@ -23,11 +23,6 @@ XTFPN botn PH1B FBN VDD sg13_lv_pmos w=32u l=0.13u ng=8
 XRSP topp PH2E VCMI VSS sg13_lv_nmos w=4u l=0.13u ng=2   ; 0.6 kOhm at ss_cold, small beside the input TG
 XRSN topn PH2E VCMI VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
-XWTP topp VSS cparasitic c=5f
-XWTN topn VSS cparasitic c=5f
-XWBP botp VSS cparasitic c=5f
-XWBN botn VSS cparasitic c=5f
-
 * BIAS
 XNB IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=2u   ; 5 uA diode on the pin
 XNM pbias IBIAS VSS VSS sg13_lv_nmos w=0.8u l=2u ; 1 uA
@@ -45,19 +40,16 @@ XPT6 tail pbias VDD VDD sg13_lv_pmos w=6u l=1u ng=3
 XPIP outn topp tail tail sg13_lv_pmos w=96u l=1u ng=12   ; weak inversion, 96 um2 for 1/f, top-plate share near 0.91
 XPIN outp topn tail tail sg13_lv_pmos w=96u l=1u ng=12
 
-XNDP outn outn VSS VSS sg13_lv_nmos w=4u l=8u      ; diode load, long for low gm and 1/f, width doubled with the current
-XNDN outp outp VSS VSS sg13_lv_nmos w=4u l=8u
-XNXP outn outp VSS VSS sg13_lv_nmos w=3.4u l=8u    ; cross-coupled at 0.85 of the diode, gain near 20
-XNXN outp outn VSS VSS sg13_lv_nmos w=3.4u l=8u
+XNDP outn outn VSS VSS sg13_lv_nmos w=16u l=8u      ; diode load, long for 1/f, wide so the outputs sit near 0.23 V at ff_hot
+XNDN outp outp VSS VSS sg13_lv_nmos w=16u l=8u
+XNXP outn outp VSS VSS sg13_lv_nmos w=13.6u l=8u    ; cross-coupled at 0.85 of the diode, gain near 12
+XNXN outp outn VSS VSS sg13_lv_nmos w=13.6u l=8u
 
 XCL outp outn cap_cmim w=46u l=46u               ; 3.2 pF across, pole near 200 kHz limits the noise bandwidth
 
 * The output pole is slower than a clock, so the outputs are shorted in PH2
 * to keep the previous decision's input out of the next one.
 XEQ outp PH2 outn VSS sg13_lv_nmos w=0.5u l=0.13u
-
-XWOP outp VSS cparasitic c=5f
-XWON outn VSS cparasitic c=5f
 
 * STRONGARM
 * PMOS input, outputs reset low while PHC is low. The side fed by outn wins,
@@ -80,8 +72,6 @@ XRLP latp clkb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XRLN latn clkb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XRMP midp clkb VSS VSS sg13_lv_nmos w=1u l=0.13u
 XRMN midn clkb VSS VSS sg13_lv_nmos w=1u l=0.13u
-
-XWCK clkb VSS cparasitic c=5f
 
 * The latch outputs carry 10 fF each, so that the simulator's step control sees
 * regeneration start before the SR latch flips. Without them a whole-coder

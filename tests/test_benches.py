@@ -43,8 +43,11 @@ def front_devices(devices):
 
 
 def mismatches(comparator, load):
-    """Differences between the comparator's front devices and the bench's copy of them."""
+    """Differences between the comparator's front devices and the bench's copy of them. The
+    copy's cparasitic lines stand for the drawn comparator's extracted plate wiring, which the
+    bare schematic does not carry."""
     front = front_devices(comparator)
+    load = {name: fields for name, fields in load.items() if split(fields)[1] != "cparasitic"}
     problems = [f"{name} missing from the load" for name in sorted(set(front) - set(load))]
     problems += [f"{name} not in the comparator" for name in sorted(set(load) - set(front))]
     for name in sorted(set(front) & set(load)):

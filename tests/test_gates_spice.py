@@ -118,3 +118,13 @@ def test_unmapped_port_is_refused():
 def test_unknown_cell_is_refused():
     with pytest.raises(ValueError):
         gates_spice.convert(VERILOG.replace("sg13g2_buf_1", "sg13g2_buf_9"), SPEF, KIT, VIEW, "x.v")
+
+
+def test_no_wiring_leaves_out_the_capacitors():
+    lines, count = converted(wired=False)
+    assert count == 5
+    assert not any("cparasitic" in line for line in lines)
+    assert not any(line.startswith("XC") for line in lines)
+    assert "X20 n_00 n_net2 PH2 VDD VSS sg13g2_nand2_1" in lines
+    assert any(line.startswith("XBR INT_RST int_rst_a VDD VSS sg13g2_buf_4") for line in lines)
+    assert lines[-1] == ".ends dm_logic"

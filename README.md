@@ -151,13 +151,14 @@ of its 238 decisions wrong.
 | ota | spice/ota.spice | PMOS-input folded cascode with gain-boosted NMOS cascodes, SC CMFB and its reset preset (port RST); bare, with its loaded inner nodes as ports |
 | ota_wiring | spice/ota_wiring.spice | the OTA's estimated wire loads, for the ota bench only |
 | parcel_array | spice/parcel_array.spice | 2 x (25 + 49) cap_cmim units of 2.5 x 2.5 um, one instance each |
-| comparator | spice/comparator.spice | SC subtractor, PMOS preamp, StrongARM and SR latch, mirror held off by PDB |
-| clockgen | spice/clockgen.spice | kit clock gate (GCLK for the logic), non-overlapping phases, early phases, strobe, drivers |
+| comparator | spice/comparator.spice | SC subtractor, PMOS preamp, StrongARM and SR latch, mirror held off by PDB; drawn |
+| clockgen | spice/clockgen.spice | kit clock gate (GCLK for the logic), non-overlapping phases, early phases, strobe, drivers; drawn |
 | dm_logic | spice/dm_logic.spice, spice/dm_ctrl_cosim.inc | simulation view of rtl/dm_ctrl.sv: bridges, d_cosim with Icarus, kit buffers on every output |
 
-The integrator is drawn (see Layout below), so every coder bench and the core's own bench
-simulate its extracted netlist. The other blocks are simulated on their schematics with estimated
-wire loads.
+The integrator, the comparator and the clock generator are drawn (see Layout below), so every
+whole-coder bench simulates their extracted netlists. The lines between the blocks and to the pins
+carry the estimated loads of dm_coder_wiring, and the logic is its RTL in d_cosim with kit
+buffers on its outputs.
 
 The logic is written once, as rtl/dm_ctrl.sv (bit select, SEL_M2 latch, BIT register, the
 synchronous count of 12 reset clocks after RST_N or PD, and the OVL run counter). Every
@@ -269,6 +270,54 @@ the trim the extracted step was 2.05 to 2.08 mV. C_I's trim squares (XCIP8, XCIN
 42.4 um, sized for that capacitance, and the drawn C_I still comes from the schematic's list.
 The core's own step bench (`make core-step CORNER=tt`, 9.9 clocks with four reset clocks and
 four steps) took 29 CPU-seconds at tt on commit f753281, about 3 CPU-seconds a clock.
+
+### Comparator
+
+layout/comparator.py draws the comparator from spice/comparator.spice in the same way. The four
+70 um sampling squares form a cross quad with a dummy strip at each outer edge, the preamplifier's
+input pair and loads are split in halves and placed ABBA, and the StrongARM, its capacitors and
+the SR latch's kit cells are drawn mirrored about the block's axis. The routing is mirrored too.
+Each differential pair runs as neighbours between VSS shields in every channel and in the trunk
+bank, and a Metal5 plate on outp stands for the substrate capacitance of the bottom plate of XCL
+on outn. Without that symmetry the drawn comparator got its 1 mV decisions wrong
+(doc/failures.rst, Comparator layout). Every port ends on Metal4 at the block's right edge.
+Magic names the devices that it extracts by number, so layout/name_devices.py gives each merged
+device its schematic name, which the comparator bench's .noise section reads.
+
+![Comparator](doc/comparator_layout.png)
+
+### Clock generator
+
+layout/clockgen.py places the kit cells in five rows, with phase 1 mirrored about the shared row
+from phase 2, so that the two gaps match, and the nine phase drivers at the right edge, which
+faces the core. The four delay elements' rppd resistors and cmim capacitors stand in a column
+beside the rows, the two gap elements' side by side and the two late elements' side by side. The
+extracted wiring lengthened the gap and the early lead, so the rppd are 78 and 31 um instead of
+87.6 and 40 um (doc/failures.rst, Clock generator layout).
+
+![Clock generator](doc/clockgen_layout.png)
+
+### Macro
+
+layout/coder.py places the integrator, the comparator, the clock generator and the logic's routed
+GDS from the flow, and draws the logic's four output buffers and the power-down switches. The
+logic, the clock generator and the comparator (flipped, so that its ports meet the clock
+generator's) form a column left of the integrator. The lines between them run in a channel of
+Metal4 tracks, ordered digital lines, VDD, phases, VSS and analog lines, so that no phase line
+runs beside a reference, a common mode or the comparator's inputs, and no wire crosses a block.
+VSS and VDD rings run on TopMetal2 and TopMetal1, and every signal pin is on Metal4 at the bottom
+edge. Magic writes the LEF abstract (`make build/lef/dm_coder.lef`), which layout/lef_pins.py
+reads back for every port of the bare top.
+
+![Macro](doc/macro_layout.png)
+
+The macro's LVS compares it against the bare top of spice/dm_coder.spice, with the logic as the
+flow's gates exactly as routed plus the four buffers and no SPEF capacitors
+(build/gates/dm_logic_lvs.spice). Its one row is the power-down current with CLK running at the
+pin (benches/macro_powerdown.spice), on the flat extraction, which needs no clocked transient of
+the kit flip-flops.
+
+CI_LAYOUT_TABLE
 
 ## Simulation cost
 
