@@ -194,11 +194,18 @@ test: pytest pending signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The macro's two power-down runs take about 20 CPU-minutes each on two cores, so they start
+# first, beside the others, and fill the cores that the coder's last idle runs leave free.
 signoff: $(BUILT) $(LOGIC_GATES) build/lef/dm_coder.lef build/gates/dm_logic_lvs.spice
-	@for config in $(CONFIGS); do \
+	@status=0; \
+	signoff run signoff/macro.toml -j 2 > build/signoff_macro.log 2>&1 & macro=$$!; \
+	for config in $(filter-out signoff/macro.toml,$(CONFIGS)); do \
 		echo "signoff run $$config"; \
-		signoff run $$config -j $$(nproc) || exit 1; \
-	done
+		signoff run $$config -j $$(nproc) || status=1; \
+	done; \
+	wait $$macro || status=1; \
+	echo "signoff run signoff/macro.toml"; cat build/signoff_macro.log; \
+	exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

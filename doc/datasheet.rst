@@ -51,9 +51,9 @@ The figures below come from the runs named under Results.
    * - Supply power
      - 102.2 uW
      - tt, coding a 3.2 kHz sine
-   * - Core area
-     - 0.289 mm2
-     - the drawn integrator core
+   * - Macro size
+     - 1,073.4 x 748.4 um (0.803 mm2)
+     - dm_coder with its rings, 17 pins
 
 Pins
 ----
@@ -652,10 +652,21 @@ difference of the steps over its own mean step.
 Layout
 ------
 
+The coder is delivered as one macro, dm_coder, with a LEF abstract written by Magic. It holds
+the drawn integrator core, comparator and clock generator, the logic as routed by the flow, the
+logic's output buffers and the power-down switches, inside VSS and VDD rings.
+
+CI_DATASHEET_MACRO
+
+.. image:: macro_layout.png
+
 The integrator core (OTA, common-mode feedback, switches, parcel array and C_I) is drawn by
-layout/integrator.py and measures 0.289 mm2. The parcel array is 12 columns of 13 units with
-each side's centroid on the middle line, inside a ring of dummies, and the OTA's input pair and
-sinks are placed ABBA. The other blocks are schematics.
+layout/integrator.py. The parcel array is 12 columns of 13 units with each side's centroid on the
+middle line, inside a ring of dummies, and the OTA's input pair and sinks are placed ABBA. The
+comparator's sampling squares form a cross quad with dummies, its preamplifier pair and loads are
+placed ABBA, and its StrongARM, latch and routing are mirrored about its axis. The clock
+generator's phases are mirrored about a shared row and its delay elements' resistors and
+capacitors stand side by side.
 
 .. image:: integrator_layout.png
 

@@ -353,9 +353,13 @@ signoff's default of 30 for step at 1.3, the model bench at 1.6 and the flow at 
 in the order of the locked limits file's rows, so the 33 step runs went first and the idle runs
 at ss_cold and ff_hot, started 18 minutes in, set the end (signoff/pending, run_order).
 
-The whole coder is 270 PSP transistors on the schematics, 98 of them in the clock generator and
-51 in the comparator, with 245 MIM capacitors and the RTL in d_cosim. The integrator's part is
-the extracted netlist: 109 MOS devices once the fingers are merged and 912 wiring capacitors.
+Every analog block in the whole-coder benches is its extracted netlist with the fingers merged:
+the integrator 124 MOS devices, 232 MIM capacitors and 1,113 wiring capacitors, the comparator
+47, 13 and 285, and the clock generator 138, 4 and 569, with its four rppd. The logic is its RTL
+in d_cosim. Drawing the comparator and the clock generator did not raise the cost a clock: the
+wake bench at tt took 401 CPU-seconds with both on their schematics (commit 20bc9e3) and 388 with
+both extracted (the working tree of commit 3fd60d0), `/usr/bin/time -v` of single `signoff sim`
+runs while other simulations shared the cores.
 Most of the time points fall in the clock edges. The transient options are gear, reltol = 3e-4
 and trtol = 1, chosen on closed-loop decision counts (doc/failures.rst, Simulation), and they are
 not a lever here. The largest step is 20 ns in every whole-coder deck (benches/coder_rig.inc),
