@@ -202,11 +202,13 @@ Results
 -------
 
 Every row of the specification is listed below, with its limit, its value at each corner, and
-where the value comes from. Every value is from `.ci/run` on a clean clone of commit 976ad65,
-which ended SIGNOFF OPEN on signoff/coder.toml, whose only misses are the rows open in
-signoff/pending, and SIGNOFF PASS on signoff/integrator.toml. The rows marked open stand in signoff/pending with their reasons. The transistor rows
-are at transistor level, with the integrator's extracted netlist in every whole-coder bench and
-the other blocks on their schematics with estimated wire loads. The model rows come from the
+where the value comes from. Every value is from `.ci/run` on a clean clone of commit e06a365,
+which ended SIGNOFF OPEN on signoff/coder.toml and signoff/macro.toml, whose only misses are
+rows open in signoff/pending, and SIGNOFF PASS on the integrator's, comparator's and clock
+generator's configurations. The rows marked open stand in signoff/pending with their reasons. The transistor
+rows are at transistor level, with the extracted netlists of the integrator and the clock
+generator in every whole-coder bench and the other blocks on their schematics, the comparator's
+because its drawn latch still has a residual offset (signoff/pending, comparator_extracted). The model rows come from the
 model bench of the same run. At each corner it runs the extracted core's step, the OTA's gain,
 operating point and .noise and the comparator's .noise, and reads the capacitors and the OTA's
 device sizes from the netlist. Its noise figures are estimates from .noise, because ngspice has
@@ -228,7 +230,7 @@ corners with a 5% derate.
      - 1.9 to 2.1
      - 1.999
      - 1.987
-     - 2.014
+     - 2.013
      - extracted core in the whole coder
    * - step of the core alone (mV)
      - 1.9 to 2.1
@@ -238,39 +240,39 @@ corners with a 5% derate.
      - extracted core
    * - theta (%)
      - 1.0 to 3.0
-     - 2.124
-     - 2.130
-     - 2.106
+     - 2.118
+     - 2.127
+     - 2.097
      - extracted core in the whole coder
    * - theta_mismatch (%)
      - 1.0 to 3.0
-     - 1.64 to 2.49
+     - 1.64 to 2.48
      -
      -
      - extracted core, 30 samples
    * - step_linearity (%)
      - at most 2.0
-     - 0.066
-     - 0.053
-     - 0.081
+     - 0.062
+     - 0.057
+     - 0.084
      - extracted core in the whole coder
    * - ramp_track (σ)
      - at most 2.5
-     - 1.69
-     - 1.69
      - 1.70
+     - 1.69
+     - 1.72
      - whole coder
    * - sine_track (σ)
      - at most 2.5
-     - 1.70
+     - 1.76
      -
      -
      - whole coder
    * - idle_theta (%)
      - 1.0 to 3.0
-     - 2.128
+     - 2.098
      - 2.105
-     - 2.128
+     - 2.105
      - whole coder
    * - startup (clocks)
      - at most 20
@@ -286,19 +288,19 @@ corners with a 5% derate.
      - whole coder
    * - idle, ramp and sine wrong decisions
      - 0
-     - 0 of 238, 200 and 320
-     - 0 of 238 and 200
-     - 0 of 238 and 200
+     - 0 of 238, 0 of 200, 0 of 320
+     - 0 of 238, 0 of 200
+     - 0 of 238, 0 of 200
      - whole coder
    * - power (uW)
      - at most 200
-     - 102.3
+     - 102.6
      -
      -
      - whole coder
    * - power_margin (uW), project row
      - at most 120
-     - 102.3
+     - 102.6
      -
      -
      - whole coder
@@ -322,9 +324,9 @@ corners with a 5% derate.
      - OTA schematic
    * - comparator_decision (ns)
      - at most 8
-     - 2.07
-     - 4.03
-     - 1.25
+     - 1.47
+     - 2.59
+     - 0.94
      - comparator schematic
    * - comparator_errors
      - 0
@@ -334,45 +336,45 @@ corners with a 5% derate.
      - comparator schematic
    * - clock gap (ns)
      - 15 to 25
-     - 17.94 to 21.93
-     - 18.32 to 22.71
-     - 18.12 to 22.09
+     - 17.10 to 21.00
+     - 17.93 to 22.54
+     - 17.03 to 20.67
      - clock generator schematic
    * - clock early lead (ns)
      - 3 to 5
-     - 3.88 to 3.89
-     - 4.27 to 4.28
-     - 3.87 to 3.88
+     - 3.71 to 3.73
+     - 4.33 to 4.37
+     - 3.51 to 3.53
      - clock generator schematic
    * - idle_noise (dB below full scale)
      - at least 70
-     - 79.4
-     - 80.2
-     - 78.6
+     - 79.6
+     - 80.3
+     - 78.5
      - model
    * - idle_noise_stretch (dB), stretch
      - at least 76
-     - 79.4
-     - 80.2
-     - 78.6
+     - 79.6
+     - 80.3
+     - 78.5
      - model
    * - idle_noise_margin (dB), project row
      - at least 78
-     - 79.4
-     - 80.2
-     - 78.6
+     - 79.6
+     - 80.3
+     - 78.5
      - model
    * - idle_noise_draws (dB), project row
      - at least 78
-     - 79.2
-     - 79.9
-     - 78.3
+     - 79.1
+     - 80.0
+     - 78.4
      - model, worst of 30 draws
    * - snr_800 (dB), stretch
      - at least 62
-     - 67.8
      - 67.9
-     - 67.6
+     - 67.9
+     - 67.5
      - model
    * - model_step (%)
      - at most 3
@@ -406,15 +408,15 @@ corners with a 5% derate.
      - routed gates
    * - powerdown_current (nA), CLK running
      - at most 100 at tt
-     - 41.1
-     - 12.8
+     - 43.2
+     - 15.4
      -
      - whole coder, routed gates at transistor level
    * - powerdown_current_hot (nA), open
      - at most 1,000 at ff_hot
      -
      -
-     - 1,088
+     - 1,086
      - whole coder, routed gates at transistor level
    * - powerdown_held, clock_powerdown_phases
      - 0
@@ -424,9 +426,9 @@ corners with a 5% derate.
      - whole coder; clock generator schematic
    * - clock_phase_min (ns), entry and exit included
      - at least 450
-     - 470.22
-     - 469.75
-     - 470.06
+     - 471.05
+     - 470.25
+     - 471.16
      - clock generator schematic
    * - wake_clocks
      - at most 20
@@ -656,7 +658,24 @@ The coder is delivered as one macro, dm_coder, with a LEF abstract written by Ma
 the drawn integrator core, comparator and clock generator, the logic as routed by the flow, the
 logic's output buffers and the power-down switches, inside VSS and VDD rings.
 
-CI_DATASHEET_MACRO
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Figure
+     - Value
+   * - Size
+     - 1,073.445 x 748.370 um (0.803 mm2), LEF CLASS BLOCK
+   * - Signal pins
+     - 15, on Metal4 at the bottom edge
+   * - Supply pins
+     - VDD and VSS on TopMetal2, on the rings
+   * - DRC, LVS
+     - 0 errors, 1,137 devices and 17 ports match
+   * - Power-down current, CLK running
+     - 44.1 nA at tt, 1,081 nA at ff_hot (open, at most 1,000)
+
+These are from the macro's configuration in the CI run of commit e06a365, on the flat extraction.
 
 .. image:: macro_layout.png
 
@@ -678,7 +697,7 @@ signoff/pending lists what is not met yet with its reason:
 - The clock generator misses its gap and lead rows at four of the crossings where the passives
   move against the transistors (doc/crossings.txt). Three recorded attempts to mend it are in
   doc/failures.rst.
-- `.ci/run` took 347 CPU-minutes in the CI run of commit 976ad65, against the 180 that two cores
+- `.ci/run` took 496 CPU-minutes in the CI run of commit e06a365, against the 180 that two cores
   need within CI's 120 minutes (README, Simulation cost).
 - signoff starts its runs in the locked limits file's row order, so the longest runs cannot be
   started first.

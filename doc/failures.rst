@@ -452,6 +452,14 @@ Comparator layout
   strobe at that common mode is 5.8, the DC gain 11.6 to 12.4 instead of about 16 and the
   preamp noise 14.7 to 17.9 uV on the schematic. The drawn comparator then decides every case of
   its bench at the three corners (`signoff run signoff/comparator.toml`, worst decision 4.30 ns).
+- Extracted into every whole-coder bench (the CI run of commit 3fd60d0, stopped before its end),
+  the drawn comparator decided 1 of 238 idle and 1 of 320 sine decisions at tt and 2 of 200 ramp
+  decisions at ss_cold against the preamplifier's sign. Each had the preamplifier output within
+  132 uV of zero, and all went to 1. The latch decides 1 down to about -135 uV at the
+  preamplifier output at tt, from couplings of 0.2 fF or less that the mirrored routing leaves
+  (latp-outp 0.36 fF against latn-outn 0.15 fF, which alone gives some 40 uV as the latch nodes
+  rise during integration). The whole-coder benches simulate the comparator's schematic again,
+  and the offset is open in signoff/pending (comparator_extracted).
 - The comparator bench reads its .noise contributions by device name, and Magic numbers the
   devices that it extracts, so ngspice stopped on the extracted netlist. layout/name_devices.py
   gives each merged device its schematic name where exactly one schematic device matches it.

@@ -30,65 +30,64 @@ III.
 
 ## Results
 
-`.ci/run` on a clean clone of commit 976ad65 passed (exit 0) after 58 minutes on 8 cores:
-SIGNOFF OPEN on signoff/coder.toml, whose only misses are the rows open in signoff/pending, and
-SIGNOFF PASS on signoff/integrator.toml. Every whole-coder transient of that run reached its end,
-and no closed-loop decision went against the preamplifier's sign. The CI runs of commits 3a9b787
-and bad999b, the first with power-down and OVL, had ended SIGNOFF FAIL because whole-coder
-transients stopped with 'Timestep too small' at rising CLK edges; the largest step is now 20 ns
-instead of 50 (doc/failures.rst, Numerical stops at rising CLK edges). The run of commit bb3cc68
-reached the end of every whole-coder transient too, but its model bench failed on a deck that
-took the new step's parameter without the rig that sets it, which commit 976ad65 mended.
+`.ci/run` on a clean clone of commit e06a365 passed (exit 0) after 79 minutes on 8 cores:
+SIGNOFF PASS on signoff/clockgen.toml, signoff/comparator.toml and signoff/integrator.toml, and
+SIGNOFF OPEN on signoff/coder.toml and signoff/macro.toml, whose only misses are rows open in
+signoff/pending. Every whole-coder transient of that run reached its end, and no closed-loop
+decision went against the preamplifier's sign. All 9 planted faults were caught. The CI run of
+commit 3fd60d0, with the drawn comparator extracted into the whole coder, was stopped once its
+idle, sine and ramp runs had made 4 decisions against the preamplifier's sign (signoff/pending,
+comparator_extracted).
 
-The figures below are from `.ci/run` on a clean clone of commit 976ad65 (`signoff run` on
-signoff/coder.toml and signoff/integrator.toml), from transistor-level simulation and, for the
-model rows, from the model bench of the same run. doc/datasheet.rst has the same table with the
-source of every figure, the noise budget and the plots. The integrator is its extracted netlist
-in every whole-coder bench, and the OTA, comparator, clock generator and logic buffers are
-schematics with estimated wire loads. The rows marked open stand in signoff/pending with their
-reasons.
+The figures below are from that run (`signoff run` on each configuration), from
+transistor-level simulation and, for the model rows, from the model bench of the same run.
+doc/datasheet.rst has the same table with the source of every figure, the noise budget and the
+plots. The integrator and the clock generator are their extracted netlists in every whole-coder
+bench, and the OTA, comparator and logic buffers are schematics (the comparator's open row
+comparator_extracted says why), with the top's estimated wire loads. The rows marked open stand in
+signoff/pending with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| step (mV), whole coder | 1.9 to 2.1 | 1.999 | 1.987 | 2.014 | met |
+| step (mV), whole coder | 1.9 to 2.1 | 1.999 | 1.987 | 2.013 | met |
 | step (mV), extracted core alone | 1.9 to 2.1 | 1.999 | 1.987 | 2.014 | met |
-| theta (%) | 1.0 to 3.0 | 2.124 | 2.130 | 2.106 | met |
-| theta_mismatch (%) | 1.0 to 3.0, 30 samples at tt | 1.64 to 2.49 | | | met |
-| step_linearity (%) | at most 2.0 | 0.066 | 0.053 | 0.081 | met |
-| ramp_track (σ) | at most 2.5 | 1.69 | 1.69 | 1.70 | met |
-| sine_track (σ) | at most 2.5 | 1.70 | | | met |
-| idle_theta (%) | 1.0 to 3.0 | 2.128 | 2.105 | 2.128 | met |
+| theta (%) | 1.0 to 3.0 | 2.118 | 2.127 | 2.097 | met |
+| theta_mismatch (%) | 1.0 to 3.0, 30 samples at tt | 1.64 to 2.48 |  |  | met |
+| step_linearity (%) | at most 2.0 | 0.062 | 0.057 | 0.084 | met |
+| ramp_track (σ) | at most 2.5 | 1.70 | 1.69 | 1.72 | met |
+| sine_track (σ) | at most 2.5 | 1.76 |  |  | met |
+| idle_theta (%) | 1.0 to 3.0 | 2.098 | 2.105 | 2.105 | met |
 | startup (clocks) | at most 20 | 12 | 13 | 0 | met |
-| power (uW) | at most 200 | 102.3 | | | met |
-| power_margin (uW), project row | at most 120 | 102.3 | | | met |
+| power (uW) | at most 200 | 102.6 |  |  | met |
+| power_margin (uW), project row | at most 120 | 102.6 |  |  | met |
 | ota_pm (deg) | at least 60 | 80.0 | 81.5 | 78.0 | met |
 | ota_cm_pm (deg) | at least 60 | 91.4 | 87.0 | 92.1 | met |
 | ota_dc_gain (dB) | at least 66 | 87.7 | 88.3 | 85.6 | met |
-| comparator_decision (ns) | at most 8 | 2.07 | 4.03 | 1.25 | met |
+| comparator_decision (ns) | at most 8 | 1.47 | 2.59 | 0.94 | met |
 | comparator_errors | 0 | 0 | 0 | 0 | met |
-| clock_gap_min, clock_gap_max (ns) | 15 to 25 | 17.94 to 21.93 | 18.32 to 22.71 | 18.12 to 22.09 | met |
-| clock_early_min, clock_early_max (ns) | 3 to 5 | 3.88 to 3.89 | 4.27 to 4.28 | 3.87 to 3.88 | met |
+| clock_gap_min, clock_gap_max (ns) | 15 to 25 | 17.10 to 21.00 | 17.93 to 22.54 | 17.03 to 20.67 | met |
+| clock_early_min, clock_early_max (ns) | 3 to 5 | 3.71 to 3.73 | 4.33 to 4.37 | 3.51 to 3.53 | met |
 | reset_clocks (whole coder, idle bench) | 12 | 12 | 12 | 12 | met |
 | idle, ramp and sine wrong decisions | 0 | 0 of 238, 0 of 200, 0 of 320 | 0 of 238, 0 of 200 | 0 of 238, 0 of 200 | met |
 | logic_failures, logic_reset_unknowns | 0 | 0, 0 | | | met |
 | DRC errors, LVS (integrator) | 0, match | 0, 356 devices and 19 ports | | | met |
-| idle_noise (dB below full scale), model | at least 70 | 79.4 | 80.2 | 78.6 | met |
-| idle_noise_stretch (dB), model, stretch | at least 76 | 79.4 | 80.2 | 78.6 | met |
-| idle_noise_margin (dB), model, project row | at least 78 | 79.4 | 80.2 | 78.6 | met |
-| idle_noise_draws (dB), worst of 30 draws, project row | at least 78 | 79.2 | 79.9 | 78.3 | met |
-| snr_800 (dB), model, stretch | at least 62 | 67.8 | 67.9 | 67.6 | met |
+| idle_noise (dB below full scale), model | at least 70 | 79.6 | 80.3 | 78.5 | met |
+| idle_noise_stretch (dB), model, stretch | at least 76 | 79.6 | 80.3 | 78.5 | met |
+| idle_noise_margin (dB), model, project row | at least 78 | 79.6 | 80.3 | 78.5 | met |
+| idle_noise_draws (dB), worst of 30 draws, project row | at least 78 | 79.1 | 80.0 | 78.4 | met |
+| snr_800 (dB), model, stretch | at least 62 | 67.9 | 67.9 | 67.5 | met |
 | model_step (%), model against the extracted core | at most 3 | 0.44 | 0.38 | 0.53 | met |
 | model_theta (%), model against the extracted core, project row | at most 5 | 0.44 | 0.38 | 0.53 | met |
 | flow_slack_slow, flow_slack_fast (ns) | at least 0 | 0.384, 0.166 | | | met |
 | flow_violations | 0 | 0 | | | met |
-| powerdown_current (nA), CLK running | at most 100 at tt | 41.1 | 12.8 | | met |
-| powerdown_current_hot (nA) | at most 1,000 at ff_hot | | | 1,088 | open |
+| powerdown_current (nA), CLK running | at most 100 at tt | 43.2 | 15.4 |  | met |
+| powerdown_current_hot (nA) | at most 1,000 at ff_hot |  |  | 1,086 | open |
 | powerdown_held, clock_powerdown_phases | 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| clock_phase_min (ns), entry and exit included | at least 450 | 470.22 | 469.75 | 470.06 | met |
+| clock_phase_min (ns), entry and exit included | at least 450 | 471.05 | 470.25 | 471.16 | met |
 | wake_clocks | at most 20 | 12 | 13 | 6 | met |
 | wake_reset_clocks | 12 | 12 | 12 | 12 | met |
 | wake_outputs, wake_decisions | 0 | 0, 0 of 40 | 0, 0 of 40 | 0, 0 of 40 | met |
-| sine_ovl (clocks) | 0 | 1 | | | open |
+| sine_ovl (clocks) | 0 | 1 |  |  | open |
 
 The startup count runs from RST_N's release, and INT_RST holds the integrator for the first 12
 of those clocks. At ff_hot the loop and both common modes are within their bands from release
@@ -155,10 +154,12 @@ of its 238 decisions wrong.
 | clockgen | spice/clockgen.spice | kit clock gate (GCLK for the logic), non-overlapping phases, early phases, strobe, drivers; drawn |
 | dm_logic | spice/dm_logic.spice, spice/dm_ctrl_cosim.inc | simulation view of rtl/dm_ctrl.sv: bridges, d_cosim with Icarus, kit buffers on every output |
 
-The integrator, the comparator and the clock generator are drawn (see Layout below), so every
-whole-coder bench simulates their extracted netlists. The lines between the blocks and to the pins
-carry the estimated loads of dm_coder_wiring, and the logic is its RTL in d_cosim with kit
-buffers on its outputs.
+The integrator, the comparator and the clock generator are drawn (see Layout below). Every
+whole-coder bench simulates the integrator and the clock generator extracted, but the comparator
+from its schematic, because the drawn comparator's residual latch offset still decides a few
+near-zero closed-loop decisions against the preamplifier's sign (signoff/pending,
+comparator_extracted). The lines between the blocks and to the pins carry the estimated loads of
+dm_coder_wiring, and the logic is its RTL in d_cosim with kit buffers on its outputs.
 
 The logic is written once, as rtl/dm_ctrl.sv (bit select, SEL_M2 latch, BIT register, the
 synchronous count of 12 reset clocks after RST_N or PD, and the OVL run counter). Every
@@ -284,6 +285,16 @@ on outn. Without that symmetry the drawn comparator got its 1 mV decisions wrong
 Magic names the devices that it extracts by number, so layout/name_devices.py gives each merged
 device its schematic name, which the comparator bench's .noise section reads.
 
+Extracted into the whole coder, the drawn comparator decided 4 of about 1,500 closed-loop
+decisions against the preamplifier's sign, each with the preamplifier output within 132 uV of
+zero and all towards 1. Its latch decides 1 down to about -135 uV at the preamplifier output at
+tt, about 18 uV at the input. Until that offset is removed the whole-coder benches simulate the
+comparator's schematic, and signoff/comparator.toml judges the drawn block alone.
+`make comparator-offset` (doc/comparator_offset_tt.txt, commit 3fd60d0) gives the drawn
+comparator's input offset over 30 seeded mismatch samples at tt as -1.92 to 1.83 mV (σ 0.76 mV),
+and its kickback within 10 ns of the strobe as 2.8 to 3.1 mV on FBP or FBN alone, 0.13 to
+0.56 mV on FBP - FBN and 0.22 to 0.46 mV on INP or INN, each driven through 1 kOhm.
+
 ![Comparator](doc/comparator_layout.png)
 
 ### Clock generator
@@ -317,16 +328,33 @@ flow's gates exactly as routed plus the four buffers and no SPEF capacitors
 pin (benches/macro_powerdown.spice), on the flat extraction, which needs no clocked transient of
 the kit flip-flops.
 
-CI_LAYOUT_TABLE
+In the CI run of commit e06a365 the three configurations of the drawn blocks gave:
+
+| Figure | Comparator | Clock generator | Macro |
+|---|---|---|---|
+| Verdict | SIGNOFF PASS | SIGNOFF PASS | SIGNOFF OPEN (powerdown_current_hot) |
+| DRC errors (kit deck) | 0 | 0 | 0 |
+| LVS | match | match | match, 1,137 devices and 17 ports |
+| Size | 254.4 x 442.4 um | 68.5 x 120.0 um | 1,073.4 x 748.4 um (0.803 mm2) |
+| Extracted wiring | 1,428 fF | 395 fF | 7,161 fF |
+| Row (tt, ss_cold, ff_hot) | decision 2.48, 4.30, 1.64 ns (at most 8) | gap 17.10, 17.93, 17.03 ns (at least 15) | power-down 44.1 nA at tt (at most 100), 1,081 nA at ff_hot (at most 1,000, open) |
+| Layout fault caught by LVS | comparator_load_split | clockgen_delay_defaults | macro_logic_outputs_swapped |
+
+The LEF abstract (build/lef/dm_coder.lef) is CLASS BLOCK, 1,073.445 by 748.370 um. Its signal
+pins are on Metal4 at the bottom edge, from left to right TEST_BIT, TEST_EN, RST_N, OVL, BIT, PD,
+CLK, IBIAS_CMP, IBIAS_OTA, VCMI, INP, INN, VCM, VREFN and VREFP, and VSS and VDD are on TopMetal2
+on the rings. The flat macro costs about 75 CPU-seconds a clock in its power-down bench, which
+runs 16 clocks at tt and ff_hot.
 
 ## Simulation cost
 
 | CI run | Value |
 |---|---|
-| `.ci/run` on a clean clone of commit 976ad65, `/usr/bin/time -v` | 20,636 s user and 179 s system, 347 CPU-minutes |
-| Wall time on 8 cores | 58 minutes (602% CPU) |
-| On 2 cores | about 174 minutes, past CI's 120 |
-| Whole-coder clocks simulated | 3,137, with the wake and power-down benches |
+| `.ci/run` on a clean clone of commit e06a365, `/usr/bin/time -v` | 29,558 s user and 230 s system, 496 CPU-minutes |
+| Wall time on 8 cores | 79 minutes (625% CPU), the macro's sign-off beside the others |
+| On 2 cores | about 248 minutes, past CI's 120 |
+| Whole-coder clocks simulated | 3,137, with the wake and power-down benches, and 32 clocks of the flat macro at about 75 CPU-s a clock |
+| Earlier: `.ci/run` on commit 976ad65, before the comparator, the clock generator and the macro were drawn | 347 CPU-minutes, 58 minutes on 8 cores |
 | Earlier: `.ci/run` on commit f753281, before power-down and OVL | 252 CPU-minutes for 2,828 clocks, 45 minutes on 8 cores |
 
 The budget is whole-coder clocks times CPU-seconds a clock. The clocks are the simulated time of
@@ -353,13 +381,13 @@ signoff's default of 30 for step at 1.3, the model bench at 1.6 and the flow at 
 in the order of the locked limits file's rows, so the 33 step runs went first and the idle runs
 at ss_cold and ff_hot, started 18 minutes in, set the end (signoff/pending, run_order).
 
-Every analog block in the whole-coder benches is its extracted netlist with the fingers merged:
-the integrator 124 MOS devices, 232 MIM capacitors and 1,113 wiring capacitors, the comparator
-47, 13 and 285, and the clock generator 138, 4 and 569, with its four rppd. The logic is its RTL
-in d_cosim. Drawing the comparator and the clock generator did not raise the cost a clock: the
-wake bench at tt took 401 CPU-seconds with both on their schematics (commit 20bc9e3) and 388 with
-both extracted (the working tree of commit 3fd60d0), `/usr/bin/time -v` of single `signoff sim`
-runs while other simulations shared the cores.
+In the whole-coder benches the integrator and the clock generator are their extracted netlists
+with the fingers merged: 124 MOS devices, 232 MIM capacitors and 1,113 wiring capacitors, and 138,
+4 and 569 with four rppd. The comparator is its schematic (the drawn one extracts to 47, 13 and
+285), and the logic is its RTL in d_cosim. Drawing the blocks did not raise the cost a clock: the
+wake bench at tt took 401 CPU-seconds with the comparator and the clock generator on their
+schematics (commit 20bc9e3) and 388 with both extracted (the working tree of commit 3fd60d0),
+`/usr/bin/time -v` of single `signoff sim` runs while other simulations shared the cores.
 Most of the time points fall in the clock edges. The transient options are gear, reltol = 3e-4
 and trtol = 1, chosen on closed-loop decision counts (doc/failures.rst, Simulation), and they are
 not a lever here. The largest step is 20 ns in every whole-coder deck (benches/coder_rig.inc),
@@ -423,7 +451,7 @@ has no constraint. The routed logic is 34 cells (`make flow` on commit 89d10bd).
 
 signoff/pending lists every row that is not met yet, with its reason: the clock generator's
 misses at the crossings (four attempts to mend them are recorded in doc/failures.rst), the CPU
-budget of `.ci/run` (347 CPU-minutes against 180 in the CI run of commit 976ad65), signoff's
+budget of `.ci/run` (496 CPU-minutes against 180 in the CI run of commit e06a365), signoff's
 fixed start order of the runs, the power-down current at ff_hot (1,088 nA against 1,000), OVL's
 one clock on the sine bench, and the findings in the plan documents. CI prints the list before
 it runs signoff.
