@@ -39,6 +39,7 @@ TRUNK_PITCH = 1.5      # Metal4 trunks left of the rows
 WIRE = 0.2
 GRID = 0.005
 TAP_SPACING = 10.0  # latch-up rules want a tie within 20 um of every active
+TAP_REACH = 19.8    # every part of an active within this of a tie: the 20 um of LU.a and LU.b, less 0.2 um
 DEVICE_GAP = 1.2
 CHANNEL_MARGIN = 1.0
 
@@ -162,6 +163,17 @@ def mos(name, x, y, units=1):
         x + (gates[-1][0] + gates[-1][1]) / 2 + 0.13, bar - 0.09)
     pins.append((gate, snap(x + (gates[0][0] + gates[0][1]) / 2), bar - 0.22, "down", "Metal1"))
     return cell.dbbox().right
+
+
+def mos_active(name, units=1):
+    """The width that one part of a MOS takes in its row, as mos() draws it, and the height of its active."""
+    device = devices[name]
+    kind = "pmos" if device["model"].endswith("pmos") else "nmos"
+    cell = layout.create_cell(kind, "SG13_dev", {
+        "w": microns(device["params"]["w"]) / units * 1e-6, "l": microns(device["params"]["l"]) * 1e-6,
+        "ng": int(device["params"].get("ng", 1)) // units})
+    active = shapes_of(cell, "Activ")
+    return cell.dbbox().right, max(b.top for b in active) - min(b.bottom for b in active)
 
 
 def tap(kind, net, x, y):
@@ -328,10 +340,19 @@ def draw_row(entries, y):
     x = 0.0
     tap_entry = entries[0] if "tap1" in entries[0] else None
     last_tap = 0.0
+    # the last tie's right edge, and the tallest active placed since it
+    tie_right, tallest = 0.0, 0.0
 
     def add_tap():
+        nonlocal tie_right, tallest
         kind, _, net = tap_entry.partition(":")
-        return tap(kind, net or ("VDD" if kind == "ntap1" else "VSS"), x, y) + DEVICE_GAP
+        width = tap(kind, net or ("VDD" if kind == "ntap1" else "VSS"), x, y)
+        tie_right, tallest = x + width, 0.0
+        return width + DEVICE_GAP
+
+    def reach(height):
+        """How far along the row a tie covers the top of an active this tall (both start at the row's y)."""
+        return (TAP_REACH ** 2 - max(height - 0.78, 0.0) ** 2) ** 0.5  # 0.78: the tie's own height
 
     for entry in entries:
         if entry == "PARCELS":
@@ -344,9 +365,16 @@ def draw_row(entries, y):
             x += 0.6
             x += cap(entry, x, y) + DEVICE_GAP
         else:
-            if x - last_tap > TAP_SPACING:
+            width, height = mos_active(entry, SPLIT.get(entry, 1))
+            # A tie goes before the device when the next tie, right after it, would leave the top of an
+            # active between the two ties out of both ties' reach (latch-up, LU.a and LU.b).
+            covered = x + width + DEVICE_GAP - tie_right <= 2 * reach(max(tallest, height))
+            if tap_entry and (x - last_tap > TAP_SPACING or not covered):
                 last_tap = x
                 x += add_tap()
+                if x + width + DEVICE_GAP - tie_right > 2 * reach(height):
+                    raise RuntimeError("%s is too wide for the ties beside it to reach its middle" % entry)
+            tallest = max(tallest, height)
             x += mos(entry, x, y, SPLIT.get(entry, 1)) + DEVICE_GAP
     if tap_entry:
         x += add_tap()
