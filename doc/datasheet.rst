@@ -680,12 +680,14 @@ These are from the macro's configuration in the CI run of commit e06a365, on the
 .. image:: macro_layout.png
 
 The integrator core (OTA, common-mode feedback, switches, parcel array and C_I) is drawn by
-layout/integrator.py. The parcel array is 12 columns of 13 units with each side's centroid on the
-middle line, inside a ring of dummies, and the OTA's input pair and sinks are placed ABBA. The
-comparator's sampling squares form a cross quad with dummies, its preamplifier pair and loads are
-placed ABBA, and its StrongARM, latch and routing are mirrored about its axis. The clock
-generator's phases are mirrored about a shared row and its delay elements' resistors and
-capacitors stand side by side.
+layout/integrator.py. The parcel array is 12 columns of 13 units with each side's centroid on
+the middle line, inside a ring of dummies, and the OTA's input pair and sinks are placed ABBA.
+Its MOS rows carry substrate and well ties so that every part of an active lies within the kit's
+20 um latch-up distance of a tie (LU.a, LU.b), as measured once on the GDS of commit 256e947
+(doc/failures.rst, Integrator layout). The comparator's sampling squares form a cross quad with
+dummies, its preamplifier pair and loads are placed ABBA, and its StrongARM, latch and routing
+are mirrored about its axis. The clock generator's phases are mirrored about a shared row and
+its delay elements' resistors and capacitors stand side by side.
 
 .. image:: integrator_layout.png
 

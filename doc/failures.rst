@@ -511,10 +511,10 @@ Macro
   generator's, and the phase lines came to 44 to 78 fF of top-level wiring. The comparator is now
   placed flipped about its horizontal axis, so that its ports meet the clock generator's, and the
   phase lines come to 12 to 45 fF.
-- The flat extracted macro costs about 75 CPU-s a clock in the power-down bench, so its 31-clock
-  deck took 38 CPU-minutes a corner. The deck now runs 16 clocks and averages five from the tenth
-  rising edge, which in the schematic-level power-down bench gave 38.47 nA from VDD against
-  38.38 nA over twenty clocks.
+- The flat extracted macro's power-down deck first ran 31 clocks, which took 38 CPU-minutes a
+  corner. The deck now runs 16 clocks and averages five from the tenth rising edge, which in the
+  schematic-level power-down bench gave 38.47 nA from VDD against 38.38 nA over twenty clocks.
+  In CI the 16 clocks have since taken far longer than that rate gives (Simulation cost, below).
 
 Simulation
 ----------
@@ -589,6 +589,14 @@ touched, and the miss stays open in signoff/pending (cpu_budget).
   on 8 cores). The closed-loop idle, ramp and sine runs alone are 1,725 clocks at 5.3 to 5.8
   CPU-s a clock, about 160 CPU-minutes, and none may lose a corner or be shortened below its
   figure, so 180 needs a lower cost a clock than the circuit's own edges give.
+- In the CI run of commit 256e947 the flat macro's power-down bench at ff_hot did not finish
+  within its 90 minutes, and signoff/macro.toml ended SIGNOFF FAIL. Its tt run took 85.5
+  minutes of wall time, beside the other configurations, for its 16 clocks. The bench's cost had
+  been written down as about 75 CPU-s a clock, from a 31-clock deck of 38 CPU-minutes. The same
+  deck cut to its first 3.1 clocks took 1,092 CPU-s at tt and 1,024 at ff_hot on that commit's
+  extraction, and 922 at ff_hot on the extraction of commit aef9232, the three running side by
+  side on an otherwise idle machine, so the layout's new tie is not what made it slow. The
+  time-out is now 150 minutes. Why the bench costs this much was not studied.
 
 Benches
 -------

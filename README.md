@@ -243,16 +243,24 @@ not committed.
 - Devices stand in rows. Each terminal reaches its net's Metal3 track in the channel beside the
   row, and every net has a Metal4 trunk at the left edge, where the ports are labelled.
   Top-plate nets take the first tracks, with VSS between them and the switched lines.
+- Each MOS row starts with a substrate or well tie and repeats it every 10 um. A tie also goes
+  before a device when the next tie, right after it, would leave the top of an active between the
+  two more than 19.8 um from both, since the kit's latch-up rules LU.a and LU.b want every part of
+  an active within 20 um of a tie of its kind. The script stops if one device is too wide for the
+  ties on its two sides.
 
 ![Integrator core](doc/integrator_layout.png)
 
 signoff/integrator.toml (kind analog) judges the core alone. DRC runs the kit's KLayout deck,
-LVS matches Magic's extraction with netgen, and the step row runs benches/integrator_step.spice,
-where the phases come from kit inverters with the clock generator's timing at tt and the outputs
-drive a copy of the comparator's subtractor. Magic writes every transistor finger as its own
-device, so layout/merge_fingers.py joins the fingers that share all four terminals before
-simulation. That took the core from 227 to 109 MOS devices and the whole-coder step bench from
-218 to 165 CPU-seconds at tt, with the same step and θ.
+whose LU.b marks only an N+ active that no tie grown by 20 um touches at all, not each part of
+one; the parts were measured once, on the GDS of commit 256e947, by a script that is not in the
+project or CI (doc/failures.rst, Integrator layout). LVS matches Magic's extraction with netgen,
+and the step row runs benches/integrator_step.spice, where the phases come from kit inverters
+with the clock generator's timing at tt and the outputs drive a copy of the comparator's
+subtractor. Magic writes every transistor finger as its own device, so layout/merge_fingers.py
+joins the fingers that share all four terminals before simulation. That took the core from 227
+to 109 MOS devices and the whole-coder step bench from 218 to 165 CPU-seconds at tt, with the
+same step and θ.
 
 `signoff run signoff/integrator.toml` in the CI run of commit f753281 ended SIGNOFF PASS:
 
