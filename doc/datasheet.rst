@@ -202,7 +202,7 @@ Results
 -------
 
 Every row of the specification is listed below, with its limit, its value at each corner, and
-where the value comes from. Every value is from `.ci/run` on a clean clone of commit e06a365,
+where the value comes from. Every value is from `.ci/run` on a clean clone of commit bfd74a9,
 which ended SIGNOFF OPEN on signoff/coder.toml and signoff/macro.toml, whose only misses are
 rows open in signoff/pending, and SIGNOFF PASS on the integrator's, comparator's and clock
 generator's configurations. The rows marked open stand in signoff/pending with their reasons. The transistor
@@ -246,14 +246,14 @@ corners with a 5% derate.
      - extracted core in the whole coder
    * - theta_mismatch (%)
      - 1.0 to 3.0
-     - 1.64 to 2.48
+     - 1.53 to 2.37
      -
      -
      - extracted core, 30 samples
    * - step_linearity (%)
      - at most 2.0
-     - 0.062
-     - 0.057
+     - 0.060
+     - 0.056
      - 0.084
      - extracted core in the whole coder
    * - ramp_track (σ)
@@ -339,40 +339,40 @@ corners with a 5% derate.
      - 17.10 to 21.00
      - 17.93 to 22.54
      - 17.03 to 20.67
-     - clock generator schematic
+     - clock generator, extracted
    * - clock early lead (ns)
      - 3 to 5
      - 3.71 to 3.73
      - 4.33 to 4.37
      - 3.51 to 3.53
-     - clock generator schematic
+     - clock generator, extracted
    * - idle_noise (dB below full scale)
      - at least 70
-     - 79.6
-     - 80.3
+     - 79.4
+     - 80.2
      - 78.5
      - model
    * - idle_noise_stretch (dB), stretch
      - at least 76
-     - 79.6
-     - 80.3
+     - 79.4
+     - 80.2
      - 78.5
      - model
    * - idle_noise_margin (dB), project row
      - at least 78
-     - 79.6
-     - 80.3
+     - 79.4
+     - 80.2
      - 78.5
      - model
    * - idle_noise_draws (dB), project row
      - at least 78
-     - 79.1
-     - 80.0
+     - 79.2
+     - 79.9
      - 78.4
      - model, worst of 30 draws
    * - snr_800 (dB), stretch
      - at least 62
-     - 67.9
+     - 67.7
      - 67.9
      - 67.5
      - model
@@ -408,7 +408,7 @@ corners with a 5% derate.
      - routed gates
    * - powerdown_current (nA), CLK running
      - at most 100 at tt
-     - 43.2
+     - 43.3
      - 15.4
      -
      - whole coder, routed gates at transistor level
@@ -423,13 +423,13 @@ corners with a 5% derate.
      - 0, 0
      - 0, 0
      - 0, 0
-     - whole coder; clock generator schematic
+     - whole coder; clock generator, extracted
    * - clock_phase_min (ns), entry and exit included
      - at least 450
      - 471.05
      - 470.25
      - 471.16
-     - clock generator schematic
+     - clock generator, extracted
    * - wake_clocks
      - at most 20
      - 12
@@ -673,9 +673,9 @@ logic's output buffers and the power-down switches, inside VSS and VDD rings.
    * - DRC, LVS
      - 0 errors, 1,137 devices and 17 ports match
    * - Power-down current, CLK running
-     - 44.1 nA at tt, 1,081 nA at ff_hot (open, at most 1,000)
+     - 43.9 nA at tt, 1,081 nA at ff_hot (open, at most 1,000)
 
-These are from the macro's configuration in the CI run of commit e06a365, on the flat extraction.
+These are from the macro's configuration in the CI run of commit bfd74a9, on the flat extraction.
 
 .. image:: macro_layout.png
 
@@ -699,7 +699,7 @@ signoff/pending lists what is not met yet with its reason:
 - The clock generator misses its gap and lead rows at four of the crossings where the passives
   move against the transistors (doc/crossings.txt). Three recorded attempts to mend it are in
   doc/failures.rst.
-- `.ci/run` took 496 CPU-minutes in the CI run of commit e06a365, against the 180 that two cores
+- `.ci/run` took 582 CPU-minutes in the CI run of commit bfd74a9, against the 180 that two cores
   need within CI's 120 minutes (README, Simulation cost).
 - signoff starts its runs in the locked limits file's row order, so the longest runs cannot be
   started first.

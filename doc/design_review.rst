@@ -275,8 +275,8 @@ column says which test or run covers it and which part is still to come.
        macro's row is its power-down current with CLK running at the pin, which needs no
        clocked transient of the gates.
      - signoff/macro.toml: DRC, LVS, the LEF check and the power-down current of the flat
-       extracted macro. In the CI run of commit e06a365 DRC was clean, LVS matched 1,137
-       devices and 17 ports, and the current was 44.1 nA at tt and 1,081 nA at ff_hot (open in
+       extracted macro. In the CI run of commit bfd74a9 DRC was clean, LVS matched 1,137
+       devices and 17 ports, and the current was 43.9 nA at tt and 1,081 nA at ff_hot (open in
        signoff/pending). The planted fault macro_logic_outputs_swapped swaps two of the logic's
        output lines at the top and must fail LVS.
    * - R15

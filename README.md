@@ -30,7 +30,7 @@ III.
 
 ## Results
 
-`.ci/run` on a clean clone of commit e06a365 passed (exit 0) after 79 minutes on 8 cores:
+`.ci/run` on a clean clone of commit bfd74a9 passed (exit 0) after 89 minutes on 8 cores:
 SIGNOFF PASS on signoff/clockgen.toml, signoff/comparator.toml and signoff/integrator.toml, and
 SIGNOFF OPEN on signoff/coder.toml and signoff/macro.toml, whose only misses are rows open in
 signoff/pending. Every whole-coder transient of that run reached its end, and no closed-loop
@@ -52,8 +52,8 @@ signoff/pending with their reasons.
 | step (mV), whole coder | 1.9 to 2.1 | 1.999 | 1.987 | 2.013 | met |
 | step (mV), extracted core alone | 1.9 to 2.1 | 1.999 | 1.987 | 2.014 | met |
 | theta (%) | 1.0 to 3.0 | 2.118 | 2.127 | 2.097 | met |
-| theta_mismatch (%) | 1.0 to 3.0, 30 samples at tt | 1.64 to 2.48 |  |  | met |
-| step_linearity (%) | at most 2.0 | 0.062 | 0.057 | 0.084 | met |
+| theta_mismatch (%) | 1.0 to 3.0, 30 samples at tt | 1.53 to 2.37 |  |  | met |
+| step_linearity (%) | at most 2.0 | 0.060 | 0.056 | 0.084 | met |
 | ramp_track (σ) | at most 2.5 | 1.70 | 1.69 | 1.72 | met |
 | sine_track (σ) | at most 2.5 | 1.76 |  |  | met |
 | idle_theta (%) | 1.0 to 3.0 | 2.098 | 2.105 | 2.105 | met |
@@ -71,16 +71,16 @@ signoff/pending with their reasons.
 | idle, ramp and sine wrong decisions | 0 | 0 of 238, 0 of 200, 0 of 320 | 0 of 238, 0 of 200 | 0 of 238, 0 of 200 | met |
 | logic_failures, logic_reset_unknowns | 0 | 0, 0 | | | met |
 | DRC errors, LVS (integrator) | 0, match | 0, 356 devices and 19 ports | | | met |
-| idle_noise (dB below full scale), model | at least 70 | 79.6 | 80.3 | 78.5 | met |
-| idle_noise_stretch (dB), model, stretch | at least 76 | 79.6 | 80.3 | 78.5 | met |
-| idle_noise_margin (dB), model, project row | at least 78 | 79.6 | 80.3 | 78.5 | met |
-| idle_noise_draws (dB), worst of 30 draws, project row | at least 78 | 79.1 | 80.0 | 78.4 | met |
-| snr_800 (dB), model, stretch | at least 62 | 67.9 | 67.9 | 67.5 | met |
+| idle_noise (dB below full scale), model | at least 70 | 79.4 | 80.2 | 78.5 | met |
+| idle_noise_stretch (dB), model, stretch | at least 76 | 79.4 | 80.2 | 78.5 | met |
+| idle_noise_margin (dB), model, project row | at least 78 | 79.4 | 80.2 | 78.5 | met |
+| idle_noise_draws (dB), worst of 30 draws, project row | at least 78 | 79.2 | 79.9 | 78.4 | met |
+| snr_800 (dB), model, stretch | at least 62 | 67.7 | 67.9 | 67.5 | met |
 | model_step (%), model against the extracted core | at most 3 | 0.44 | 0.38 | 0.53 | met |
 | model_theta (%), model against the extracted core, project row | at most 5 | 0.44 | 0.38 | 0.53 | met |
 | flow_slack_slow, flow_slack_fast (ns) | at least 0 | 0.384, 0.166 | | | met |
 | flow_violations | 0 | 0 | | | met |
-| powerdown_current (nA), CLK running | at most 100 at tt | 43.2 | 15.4 |  | met |
+| powerdown_current (nA), CLK running | at most 100 at tt | 43.3 | 15.4 |  | met |
 | powerdown_current_hot (nA) | at most 1,000 at ff_hot |  |  | 1,086 | open |
 | powerdown_held, clock_powerdown_phases | 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | clock_phase_min (ns), entry and exit included | at least 450 | 471.05 | 470.25 | 471.16 | met |
@@ -94,8 +94,9 @@ of those clocks. At ff_hot the loop and both common modes are within their bands
 on. C_I's trim squares are sized for the capacitance that the extraction adds to each parcel
 unit, so the extracted step lies within 2.0 mV ±0.7% at every corner. The six planted faults
 of that run are caught: a reset count of 13 in the RTL and an OVL history that survives reset by
-logic_failures, the comparator's power-down switch wired to VSS by powerdown_current (77,160 nA
-at tt), the comparator's sampling capacitors with a zero dropped by idle_noise (67.6 to 69.6 dB),
+logic_failures, the comparator's power-down switch wired to VSS by powerdown_current (77,132 nA
+at tt), the comparator's sampling capacitors with a zero dropped by idle_noise (68.2 dB at ff_hot
+and 70.2 at most),
 one C_I square left out of the core by its step row (2.15 to 2.17 mV), and four parcel columns
 whose straps stop one unit short by LVS.
 
@@ -262,14 +263,14 @@ joins the fingers that share all four terminals before simulation. That took the
 to 109 MOS devices and the whole-coder step bench from 218 to 165 CPU-seconds at tt, with the
 same step and θ.
 
-`signoff run signoff/integrator.toml` in the CI run of commit f753281 ended SIGNOFF PASS:
+`signoff run signoff/integrator.toml` in the CI run of commit bfd74a9 ended SIGNOFF PASS:
 
 | Figure | Value |
 |---|---|
 | DRC errors (kit deck) | 0 |
-| LVS | 341 devices and 17 ports match |
-| Area | 0.289 mm2 (commit 998daac) |
-| Extracted wiring capacitance | 3,479 fF |
+| LVS | 356 devices and 19 ports match |
+| Area | 0.308 mm2 |
+| Extracted wiring capacitance | 3,666 fF |
 | Step, extracted core alone (tt, ss_cold, ff_hot) | 1.999, 1.987, 2.014 mV |
 | Faults caught | parcel_unit_open (LVS), integrator_ci_square (step, 2.15 to 2.17 mV) |
 
@@ -336,7 +337,7 @@ flow's gates exactly as routed plus the four buffers and no SPEF capacitors
 pin (benches/macro_powerdown.spice), on the flat extraction, which needs no clocked transient of
 the kit flip-flops.
 
-In the CI run of commit e06a365 the three configurations of the drawn blocks gave:
+In the CI run of commit bfd74a9 the three configurations of the drawn blocks gave:
 
 | Figure | Comparator | Clock generator | Macro |
 |---|---|---|---|
@@ -344,24 +345,27 @@ In the CI run of commit e06a365 the three configurations of the drawn blocks gav
 | DRC errors (kit deck) | 0 | 0 | 0 |
 | LVS | match | match | match, 1,137 devices and 17 ports |
 | Size | 254.4 x 442.4 um | 68.5 x 120.0 um | 1,073.4 x 748.4 um (0.803 mm2) |
-| Extracted wiring | 1,428 fF | 395 fF | 7,161 fF |
-| Row (tt, ss_cold, ff_hot) | decision 2.48, 4.30, 1.64 ns (at most 8) | gap 17.10, 17.93, 17.03 ns (at least 15) | power-down 44.1 nA at tt (at most 100), 1,081 nA at ff_hot (at most 1,000, open) |
+| Extracted wiring | 1,428 fF | 395 fF | 7,162 fF |
+| Row (tt, ss_cold, ff_hot) | decision 2.48, 4.30, 1.64 ns (at most 8) | gap 17.10, 17.93, 17.03 ns (at least 15) | power-down 43.9 nA at tt (at most 100), 1,081 nA at ff_hot (at most 1,000, open) |
 | Layout fault caught by LVS | comparator_load_split | clockgen_delay_defaults | macro_logic_outputs_swapped |
 
 The LEF abstract (build/lef/dm_coder.lef) is CLASS BLOCK, 1,073.445 by 748.370 um. Its signal
 pins are on Metal4 at the bottom edge, from left to right TEST_BIT, TEST_EN, RST_N, OVL, BIT, PD,
 CLK, IBIAS_CMP, IBIAS_OTA, VCMI, INP, INN, VCM, VREFN and VREFP, and VSS and VDD are on TopMetal2
-on the rings. The flat macro costs about 75 CPU-seconds a clock in its power-down bench, which
-runs 16 clocks at tt and ff_hot.
+on the rings. The flat macro's power-down bench runs 16 clocks at tt and ff_hot. In the CI run of
+commit bfd74a9 each took about 70 minutes beside the other configurations, and ff_hot used 57
+CPU-minutes, some 210 CPU-seconds a clock. Its time-out is 150 minutes (doc/failures.rst,
+Simulation cost).
 
 ## Simulation cost
 
 | CI run | Value |
 |---|---|
-| `.ci/run` on a clean clone of commit e06a365, `/usr/bin/time -v` | 29,558 s user and 230 s system, 496 CPU-minutes |
-| Wall time on 8 cores | 79 minutes (625% CPU), the macro's sign-off beside the others |
-| On 2 cores | about 248 minutes, past CI's 120 |
-| Whole-coder clocks simulated | 3,137, with the wake and power-down benches, and 32 clocks of the flat macro at about 75 CPU-s a clock |
+| `.ci/run` on a clean clone of commit bfd74a9, `/usr/bin/time -v` | 34,725 s user and 187 s system, 582 CPU-minutes |
+| Wall time on 8 cores | 89 minutes (656% CPU), the macro's sign-off beside the others |
+| On 2 cores | about 291 minutes, past CI's 120 |
+| Whole-coder clocks simulated | 3,137, with the wake and power-down benches, and 32 clocks of the flat macro at some 210 CPU-s a clock |
+| Earlier: `.ci/run` on commit e06a365, with the same benches | 496 CPU-minutes, 79 minutes on 8 cores |
 | Earlier: `.ci/run` on commit 976ad65, before the comparator, the clock generator and the macro were drawn | 347 CPU-minutes, 58 minutes on 8 cores |
 | Earlier: `.ci/run` on commit f753281, before power-down and OVL | 252 CPU-minutes for 2,828 clocks, 45 minutes on 8 cores |
 
@@ -459,7 +463,7 @@ has no constraint. The routed logic is 34 cells (`make flow` on commit 89d10bd).
 
 signoff/pending lists every row that is not met yet, with its reason: the clock generator's
 misses at the crossings (four attempts to mend them are recorded in doc/failures.rst), the CPU
-budget of `.ci/run` (496 CPU-minutes against 180 in the CI run of commit e06a365), signoff's
+budget of `.ci/run` (582 CPU-minutes against 180 in the CI run of commit bfd74a9), signoff's
 fixed start order of the runs, the power-down current at ff_hot (1,088 nA against 1,000), OVL's
 one clock on the sine bench, and the findings in the plan documents. CI prints the list before
 it runs signoff.
