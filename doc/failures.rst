@@ -426,16 +426,17 @@ Integrator layout
   the step bench cost 218 CPU-s at tt against 128 on the schematic. layout/merge_fingers.py joins
   the fingers that share every terminal into one device with ng set and the areas summed, 109
   devices in all, and the step bench then took 165 CPU-s with the same step and θ.
-- The top of the first half of XMSP (four 13 um fingers, 27.8 um of active) lay 20.8 um from the nearest
-  substrate tie, past LU.b's 20 um for every part of an N+ active outside the well. The 10 um tap
-  spacing counts from where a tap starts, not from each device's far corner, so a tall, wide
-  device between two taps 35 um apart passed it. The kit's deck, which signoff runs, did not flag
-  it: it marks only an active that no sized tie touches at all. The row placer now puts a tie
-  before a device when the next tie, right after it, would leave the top of an active between
-  the two out of 19.8 um of both, and stops if one device is too wide for that. One tie went in,
-  before that half, and every part of the N+ and P+ actives of the core and the macro is now within
-  20 um of a tie of its kind. That was measured once, on the GDS of both, with a script that
-  grows each tie by a 256-sided circle of 20 um; the script is not part of the project or of CI.
+- The top of the first half of XMSP (four 13 um fingers, 27.8 um of active) lay 20.8 um from the
+  nearest substrate tie, past LU.b's 20 um for every part of an N+ active outside the well. The
+  10 um tap spacing counts from where a tap starts, not from each device's far corner, so a
+  tall, wide device between two taps 35 um apart passed it. The kit's deck, which signoff runs,
+  did not flag it: it marks only an active that no sized tie touches at all. The row placer now
+  puts a tie before a device when the next tie, right after it, would leave the top of an active
+  between the two out of 19.8 um of both, and stops if one device is too wide for that. One tie
+  went in, before that half, and every part of the N+ and P+ actives of the core and the macro
+  is now within 20 um of a tie of its kind. That was measured once, on the GDS of both, with a
+  script that grows each tie by a 256-sided circle of 20 um; the script is not part of the
+  project or of CI.
 
 Comparator layout
 -----------------
@@ -596,7 +597,8 @@ touched, and the miss stays open in signoff/pending (cpu_budget).
   deck cut to its first 3.1 clocks took 1,092 CPU-s at tt and 1,024 at ff_hot on that commit's
   extraction, and 922 at ff_hot on the extraction of commit aef9232, the three running side by
   side on an otherwise idle machine, so the layout's new tie is not what made it slow. The
-  time-out is now 150 minutes. Why the bench costs this much was not studied.
+  time-out is now 150 minutes, and in the CI run of commit bfd74a9 the two runs took about 70
+  minutes each. Why the bench costs this much was not studied.
 
 Benches
 -------
