@@ -141,13 +141,8 @@ pins = []
 
 def mos(name, x, y, units=1):
     """One PCell of a MOS, or one of `units` equal parts of it; gates joined by a poly bar below."""
-    device = devices[name]
-    drain, gate, source, _ = device["nets"]
-    width = microns(device["params"]["w"]) / units
-    fingers = int(device["params"].get("ng", 1)) // units
-    kind = "pmos" if device["model"].endswith("pmos") else "nmos"
-    cell = layout.create_cell(kind, "SG13_dev", {
-        "w": width * 1e-6, "l": microns(device["params"]["l"]) * 1e-6, "ng": fingers})
+    drain, gate, source, _ = devices[name]["nets"]
+    cell = mos_cell(name, units)
     place(cell, x, y)
     strips = sorted({(round(b.center().x, 3), b.top) for b in shapes_of(cell, "Metal1")})
     for index, (strip_x, strip_top) in enumerate(strips):
@@ -165,18 +160,22 @@ def mos(name, x, y, units=1):
     return cell.dbbox().right
 
 
-def mos_active(name, units=1):
-    """The width that one part of a MOS takes in its row, as mos() draws it, and the height of its active."""
+def mos_cell(name, units=1):
+    """The kit PCell of one of `units` equal parts of a MOS; the same variant each time it is asked for."""
     device = devices[name]
     kind = "pmos" if device["model"].endswith("pmos") else "nmos"
-    cell = layout.create_cell(kind, "SG13_dev", {
+    return layout.create_cell(kind, "SG13_dev", {
         "w": microns(device["params"]["w"]) / units * 1e-6, "l": microns(device["params"]["l"]) * 1e-6,
         "ng": int(device["params"].get("ng", 1)) // units})
+
+
+def active_height(cell):
     active = shapes_of(cell, "Activ")
-    return cell.dbbox().right, max(b.top for b in active) - min(b.bottom for b in active)
+    return max(b.top for b in active) - min(b.bottom for b in active)
 
 
 def tap(kind, net, x, y):
+    """Places a tie and returns its width and the height of its active."""
     if kind == "ptap1":
         cell = layout.create_cell("ptap1", "SG13_dev", {})
     else:
@@ -184,7 +183,7 @@ def tap(kind, net, x, y):
     place(cell, x, y)
     metal = shapes_of(cell, "Metal1")[0]
     pins.append((net, x + metal.center().x, y + metal.center().y, "up", "Metal1"))
-    return cell.dbbox().right
+    return cell.dbbox().right, active_height(cell)
 
 
 def cap(name, x, y):
@@ -340,19 +339,19 @@ def draw_row(entries, y):
     x = 0.0
     tap_entry = entries[0] if "tap1" in entries[0] else None
     last_tap = 0.0
-    # the last tie's right edge, and the tallest active placed since it
-    tie_right, tallest = 0.0, 0.0
+    # the last tie's right edge and active height, and the tallest active placed since it
+    tie_right, tie_height, tallest = 0.0, 0.0, 0.0
 
     def add_tap():
-        nonlocal tie_right, tallest
+        nonlocal tie_right, tie_height, tallest
         kind, _, net = tap_entry.partition(":")
-        width = tap(kind, net or ("VDD" if kind == "ntap1" else "VSS"), x, y)
+        width, tie_height = tap(kind, net or ("VDD" if kind == "ntap1" else "VSS"), x, y)
         tie_right, tallest = x + width, 0.0
         return width + DEVICE_GAP
 
     def reach(height):
         """How far along the row a tie covers the top of an active this tall (both start at the row's y)."""
-        return (TAP_REACH ** 2 - max(height - 0.78, 0.0) ** 2) ** 0.5  # 0.78: the tie's own height
+        return (TAP_REACH ** 2 - max(height - tie_height, 0.0) ** 2) ** 0.5
 
     for entry in entries:
         if entry == "PARCELS":
@@ -365,7 +364,8 @@ def draw_row(entries, y):
             x += 0.6
             x += cap(entry, x, y) + DEVICE_GAP
         else:
-            width, height = mos_active(entry, SPLIT.get(entry, 1))
+            part = mos_cell(entry, SPLIT.get(entry, 1))
+            width, height = part.dbbox().right, active_height(part)
             # A tie goes before the device when the next tie, right after it, would leave the top of an
             # active between the two ties out of both ties' reach (latch-up, LU.a and LU.b).
             covered = x + width + DEVICE_GAP - tie_right <= 2 * reach(max(tallest, height))
